@@ -147,7 +147,7 @@ xptat_prereg1 sink_prereg ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 a
 xptat_prereg2 sink_prereg ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xptat_testbuf sink_testbuf ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xptat_testbuf2 sink_testbuf ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xptat_replica replica_feed ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xptat_replica replica_feed ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight units' current, so the preset charges both compensation capacitors within a microsecond
 
 * CTAT LOOP
 * A2 holds the top of R2 at ve1, so the leg carries VBE1 / R2, about 1.8 uA at 27 C.
@@ -230,10 +230,10 @@ xsink_testbuf_cascode ibias_testbuf vreg sink_testbuf_low vss sky130_fd_pr__nfet
 * PRESET
 * While preset is high both amplifier outputs are tied to replicas of their gain devices' gates,
 * fed from the PTAT bank that the kick has turned on, so neither output slews from a rail.
-xreplica_ptat replica_feed replica_feed replica_ptat_low vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xreplica_ptat_enable replica_ptat_low preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpreset_ptat gain_ptat preset replica_feed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xpreset_ctat gain_ctat preset replica_feed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xreplica_ptat replica_feed replica_feed replica_ptat_low vss sky130_fd_pr__nfet_01v8 w=64 l=4 as=18.56 ad=18.56 ps=129.16 pd=129.16 $ eight gain devices, at the unit density of one
+xreplica_ptat_enable replica_ptat_low preset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpreset_ptat gain_ptat preset replica_feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpreset_ctat gain_ctat preset replica_feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * WIRES
 cwire_ve1 ve1 vss 20f

@@ -1,0 +1,58 @@
+.subckt arlumo_prereg vddio vss vreg vref ibias isense pd_hv pd_hv_b
+
+* BIAS
+* The core sinks its PTAT copy out of ibias; the master is held off in power-down.
+xbias ibias ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbias_off ibias pd_hv_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* ERROR AMPLIFIER
+xtail tail ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xinput_ref up_in vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinput_fb down_in feedback tail tail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xup_diode up_in up_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdown_diode down_in down_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xup_sink up_mirror up_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xup_master up_mirror up_mirror vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xup_out amplifier_out up_mirror vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdown_out amplifier_out down_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+vprobe_amplifier amplifier_out gate 0
+
+* COMPENSATION
+xnulling vreg miller vss sky130_fd_pr__res_high_po w=0.35 l=4
+xmiller miller gate sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* PASS DEVICE AND SENSE COPY
+xpass vreg gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xsense isense gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=1 as=0.3625 ad=0.3625 ps=3.08 pd=3.08
+
+* DIVIDER
+xtop1 vreg top1 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xtop2 top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xtop3 top2 top3 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xtop4 top3 top4 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xtop5 top4 feedback vss sky130_fd_pr__res_high_po w=0.35 l=110
+xbottom1 feedback bottom1 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xbottom2 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xbottom3 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xbottom4 bottom3 vss vss sky130_fd_pr__res_high_po w=0.35 l=110
+
+* VREG CAPACITOR
+xvreg_cap1 vreg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xvreg_cap2 vreg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xvreg_cap3 vreg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xvreg_cap4 vreg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* POWER-ON HOLD
+* The pass gate stays at vddio in power-down and until the core's bias current exists.
+xhold_pd gate pd_hv_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhold_bias gate bias_ready vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xready bias_ready ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xready_load1 bias_ready bias_ready ready1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xready_load2 ready1 ready1 ready2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xready_load3 ready2 ready2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xready_clear bias_ready pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* WIRING
+cwire_gate gate vss 20f
+cwire_feedback feedback vss 10f
+.ends arlumo_prereg

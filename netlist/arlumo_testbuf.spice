@@ -1,0 +1,72 @@
+* THICK-OXIDE GATES ON VDDIO
+.subckt arlumo_testbuf_inverter a y vddio vss
+xp y a vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+.ends arlumo_testbuf_inverter
+
+.subckt arlumo_testbuf_nor2 a b y vddio vss
+xpa mid a vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpb y b mid vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xna y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+.ends arlumo_testbuf_nor2
+
+* Carries no DC current, so on-resistance does not matter.
+.subckt arlumo_testbuf_switch a b on vss
+xn a on b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+.ends arlumo_testbuf_switch
+
+.subckt arlumo_testbuf vddio vss tin atest pd_hv bufoff_hv swap_b_hv ibias
+
+* ENABLE
+xenable pd_hv bufoff_hv on vddio vss arlumo_testbuf_nor2
+xenable_b on off vddio vss arlumo_testbuf_inverter
+
+* CHOPPER PHASES
+* Cross-coupled so that the two phases never overlap, because an overlap would tie tin to atest.
+xswap swap_b_hv swap_hv vddio vss arlumo_testbuf_inverter
+xnormal swap_hv swapped normal vddio vss arlumo_testbuf_nor2
+xswapped swap_b_hv normal swapped vddio vss arlumo_testbuf_nor2
+
+* BIAS
+xbias_switch pbias off ibias vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbias_release pbias on vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbias pbias pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtail common pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* INPUT PAIR
+* Long channels keep gm low, so a small Miller capacitor holds the 100 pF load. Each well sits
+* on the common source, which keeps body effect out of the 0.1 to 0.9 V input range.
+xinput_a drain_a gate_a common common sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xinput_b drain_b gate_b common common sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xload_a drain_a mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xload_b drain_b mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* INPUT AND MIRROR SWAP
+* Normal phase: tin on gate_b, the mirror diode on drain_a, the second stage on drain_b. The
+* swapped phase exchanges both sides, which keeps the feedback negative and reverses the sign of
+* the pair's and the mirror's offset.
+xtin_b tin gate_b normal vss arlumo_testbuf_switch
+xfeedback_a atest gate_a normal vss arlumo_testbuf_switch
+xdiode_a drain_a mirror normal vss arlumo_testbuf_switch
+xstage_b drain_b stage normal vss arlumo_testbuf_switch
+xtin_a tin gate_a swapped vss arlumo_testbuf_switch
+xfeedback_b atest gate_b swapped vss arlumo_testbuf_switch
+xdiode_b drain_b mirror swapped vss arlumo_testbuf_switch
+xstage_a drain_a stage swapped vss arlumo_testbuf_switch
+
+* OUTPUT STAGE
+* Same current density as the mirror, so the first stage sits balanced. 60 uA slews the 100 pF
+* tester load at 0.6 V/us, so the output reaches the precharge level within the break.
+xdriver amplifier stage vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xsource amplifier pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xmiller amplifier stage sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xstage_off stage off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+vprobe_amplifier amplifier atest 0
+
+* WIRE LOADS
+cwire_tin tin vss 10f
+cwire_atest atest vss 50f
+cwire_pbias pbias vss 20f
+cwire_stage stage vss 10f
+.ends arlumo_testbuf

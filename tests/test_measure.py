@@ -1,0 +1,439 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from arlumo import measure
+from arlumo.measure import MeasureError
+from benches import drift
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_measure(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "arlumo.measure", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figure(output, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)$", output)
+    assert len(found) == 1, output
+    return float(found[0])
+
+
+def spice_number(text):
+    scales = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1}
+    number, suffix = re.fullmatch(r"([-+.\de]+?)(meg|[kmunpf]?)", text.lower()).groups()
+    return float(number) * scales[suffix]
+
+
+def write_transient(path, time, signal):
+    path.write_text("".join(f" {t:.8e}  {v:.8e} \n" for t, v in zip(time, signal)))
+
+
+def write_complex(path, frequency, *vectors):
+    rows = []
+    for k, f in enumerate(frequency):
+        rows.append("".join(f" {f:.8e}  {v[k].real:.8e}  {v[k].imag:.8e}" for v in vectors) + " \n")
+    path.write_text("".join(rows))
+
+
+# SETTLING
+
+EDGE = 20e-6
+TIME = np.arange(0, 60e-6 + 1e-12, 10e-9)
+
+
+def step(start, final, tau):
+    after = np.clip(TIME - EDGE, 0, None)
+    return final + (start - final) * np.exp(-after / tau)
+
+
+def test_settle_rising_exponential(tmp_path):
+    write_transient(tmp_path / "vref.txt", TIME, step(0.0, 0.8, 1e-6))
+    expected = 1e6 * 1e-6 * math.log(0.8 / 1e-3)
+    assert measure.settle_us(tmp_path / "vref.txt", EDGE) == pytest.approx(expected, abs=0.01)
+
+
+def test_settle_falling_exponential_narrow_band(tmp_path):
+    write_transient(tmp_path / "vref.txt", TIME, step(1.2, 0.8, 2e-6))
+    expected = 2 * math.log(0.4 / 0.5e-3)
+    assert measure.settle_us(tmp_path / "vref.txt", EDGE, band=0.5e-3) == pytest.approx(expected, abs=0.01)
+
+
+def test_settle_ringing_takes_last_exit(tmp_path):
+    def ringing(time):
+        after = np.clip(time - EDGE, 0, None)
+        return 0.8 + 0.3 * np.exp(-after / 2e-6) * np.cos(2 * np.pi * 1e6 * after) * (time >= EDGE)
+
+    write_transient(tmp_path / "vref.txt", TIME, ringing(TIME))
+    fine = np.arange(EDGE, 60e-6, 0.1e-9)
+    last = fine[np.flatnonzero(np.abs(ringing(fine) - 0.8) > 1e-3)[-1]]
+    assert measure.settle_us(tmp_path / "vref.txt", EDGE) == pytest.approx((last - EDGE) * 1e6, abs=0.01)
+
+
+def test_settle_command_prints_figure(tmp_path):
+    write_transient(tmp_path / "vref.txt", TIME, step(0.0, 0.8, 1e-6))
+    done = run_measure(tmp_path, "settle", "vref.txt", "--edge", "20e-6", "--name", "wake_us")
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "wake_us") == pytest.approx(math.log(800), abs=0.01)
+
+
+def two_wakes():
+    """A wake from 0 V at EDGE, a drop at 40 us and a second, slower wake from 0.5 V at 42 us."""
+    time = np.arange(0, 80e-6 + 1e-12, 10e-9)
+    first = 0.8 * (1 - np.exp(-np.clip(time - EDGE, 0, None) / 1e-6))
+    second = 0.8 + (0.5 - 0.8) * np.exp(-np.clip(time - 42e-6, 0, None) / 2e-6)
+    signal = np.where(time < 40e-6, first, np.where(time < 42e-6, 0.5, second))
+    return time, signal
+
+
+def test_settle_windows_print_one_figure_each(tmp_path):
+    time, signal = two_wakes()
+    write_transient(tmp_path / "vref.txt", time, signal)
+    done = run_measure(tmp_path, "settle", "vref.txt", "--window", "20e-6", "40e-6", "--window", "42e-6", "80e-6")
+    assert done.returncode == 0, done.stderr
+    found = [float(value) for value in re.findall(r"(?m)^settle_us = (\S+)$", done.stdout)]
+    assert found == pytest.approx([math.log(800), 2 * math.log(300)], abs=0.02)
+
+
+def test_settle_windows_in_either_order(tmp_path):
+    time, signal = two_wakes()
+    write_transient(tmp_path / "vref.txt", time, signal)
+    done = run_measure(tmp_path, "settle", "vref.txt", "--window", "42e-6", "80e-6", "--window", "20e-6", "40e-6")
+    found = [float(value) for value in re.findall(r"(?m)^settle_us = (\S+)$", done.stdout)]
+    assert found == pytest.approx([2 * math.log(300), math.log(800)], abs=0.02)
+
+
+def test_settle_window_cuts_the_record(tmp_path):
+    # Without its end, the first window would run into the drop at 40 us and never settle.
+    time, signal = two_wakes()
+    write_transient(tmp_path / "vref.txt", time, signal)
+    assert measure.settle_us(tmp_path / "vref.txt", EDGE, end=40e-6) == pytest.approx(math.log(800), abs=0.02)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settle_us(tmp_path / "vref.txt", EDGE, end=41e-6)
+
+
+def test_settle_window_beyond_record_fails(tmp_path):
+    time, signal = two_wakes()
+    write_transient(tmp_path / "vref.txt", time, signal)
+    done = run_measure(tmp_path, "settle", "vref.txt", "--window", "42e-6", "90e-6")
+    assert done.returncode != 0 and "before the window's end" in done.stderr
+    assert "settle_us" not in done.stdout
+
+
+def test_settle_without_edge_fails(tmp_path):
+    time, signal = two_wakes()
+    write_transient(tmp_path / "vref.txt", time, signal)
+    done = run_measure(tmp_path, "settle", "vref.txt")
+    assert done.returncode != 0 and "needs an --edge" in done.stderr
+
+
+def test_settle_reads_wrdata_of_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    deck = tmp_path / "step.sp"
+    deck.write_text("rc step\nvstep in 0 pwl(0 0 20u 0 20.001u 0.8)\nr1 in out 1k\nc1 out 0 1n\n"
+                    ".control\nset num_threads=1\ntran 10n 60u\nwrdata vref.txt v(out)\n.endc\n.end\n")
+    subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, check=True)
+    expected = math.log(0.8 / 1e-3) + 0.0005
+    assert measure.settle_us(tmp_path / "vref.txt", EDGE) == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no samples"),
+    (" 0 0 \n 1e-6 0.1 \n garbled line \n 3e-6 0.8 \n", "not a row of numbers"),
+    (" 0 0 0 \n 1e-6 0.1 0.1 \n", "columns"),
+    (" 0 0 \n 1e-6 0.1 \n 2e-6 \n", "columns"),
+    (" 0 0 \n 1e-6 nan \n 2e-6 0.8 \n", "not finite"),
+    (" 0 0 1e-6 0 \n 1e-6 0.1 2e-6 0.1 \n", "columns"),
+    (" 0 0 \n 2e-6 0.1 \n 1e-6 0.8 \n", "does not rise"),
+])
+def test_settle_refuses_garbled_file(tmp_path, text, message):
+    (tmp_path / "vref.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.settle_us(tmp_path / "vref.txt", 0.5e-6)
+
+
+def test_settle_refuses_missing_file(tmp_path):
+    done = run_measure(tmp_path, "settle", "vref.txt", "--edge", "20e-6")
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+    assert "=" not in done.stdout
+
+
+def test_settle_refuses_edge_after_record(tmp_path):
+    write_transient(tmp_path / "vref.txt", TIME, step(0.0, 0.8, 1e-6))
+    with pytest.raises(MeasureError, match="no samples after the edge"):
+        measure.settle_us(tmp_path / "vref.txt", 70e-6)
+
+
+def test_settle_refuses_unsettled_record(tmp_path):
+    write_transient(tmp_path / "vref.txt", TIME, step(0.0, 0.8, 20e-6))
+    done = run_measure(tmp_path, "settle", "vref.txt", "--edge", "20e-6")
+    assert done.returncode != 0
+    assert "not settled" in done.stderr
+    assert "=" not in done.stdout
+
+
+def test_settle_refuses_signal_that_never_moves(tmp_path):
+    write_transient(tmp_path / "vref.txt", TIME, np.full_like(TIME, 0.8))
+    with pytest.raises(MeasureError, match="never leaves"):
+        measure.settle_us(tmp_path / "vref.txt", EDGE)
+
+
+def test_relative_name_needs_run_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
+        measure.run_path("vref.txt")
+
+
+# LOOP GAIN
+
+FREQUENCY = np.logspace(0, 9, 9 * 40 + 1)
+
+
+def write_network(folder, z11, z12, z21, z22, prefix="loop"):
+    """Probe files of a linear network given by its z parameters at a (driver) and b (load)."""
+    probe_current = 1 / (z12 - z11 - z22 + z21)
+    write_complex(folder / f"{prefix}_voltage.txt", FREQUENCY, (z12 - z11) * probe_current, (z22 - z21) * probe_current)
+    write_complex(folder / f"{prefix}_current.txt", FREQUENCY, (z11 - z21) / (z11 - z12 - z21 + z22))
+
+
+def amplifier_parts(frequency):
+    """Two-pole amplifier with 2 kOhm || 0.5 pF of output impedance driving 10 kOhm || 20 pF."""
+    s = 2j * np.pi * frequency
+    gain = 2000 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 5e6)))
+    output = 2e3 / (1 + s * 2e3 * 0.5e-12)
+    load = 10e3 / (1 + s * 10e3 * 20e-12)
+    return gain, output, load
+
+
+def amplifier_loop(frequency):
+    gain, output, load = amplifier_parts(frequency)
+    return gain * load / (output + load)
+
+
+def amplifier_network(common=0.0):
+    """z parameters and loop gain; the common impedance carries only the injected current, so it moves Tv and Ti but not T."""
+    gain, output, load = amplifier_parts(FREQUENCY)
+    return (output + common, -gain * load + common, np.full(len(FREQUENCY), common), load + common), amplifier_loop(FREQUENCY)
+
+
+def analytic_margin(loop_of_frequency):
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_of_frequency(middle)) > 1 else (low, middle)
+    return 180 + math.degrees(np.angle(loop_of_frequency(low)))
+
+
+@pytest.mark.parametrize("common", [0.0, 500.0])
+def test_margin_of_amplifier_with_output_impedance(tmp_path, common):
+    parameters, loop = amplifier_network(common)
+    write_network(tmp_path, *parameters)
+    frequency, gain = measure.loop_gain(tmp_path / "loop_voltage.txt", tmp_path / "loop_current.txt")
+    assert np.allclose(gain, loop, rtol=1e-6)
+    expected = analytic_margin(amplifier_loop)
+    assert 20 < expected < 70
+    assert measure.margin_deg(tmp_path / "loop") == pytest.approx(expected, abs=0.5)
+
+
+def write_loop(folder, loop, prefix="loop"):
+    """Probe files that give the loop gain T, with Ti held at 1000."""
+    current = 1 / (1 + 1000) + 0 * loop
+    voltage_ratio = (1 + loop * 1002) / (1000 - loop)
+    node_b = -1 / (1 + voltage_ratio)
+    write_complex(folder / f"{prefix}_voltage.txt", FREQUENCY, -voltage_ratio * node_b, node_b)
+    write_complex(folder / f"{prefix}_current.txt", FREQUENCY, current)
+
+
+def shaped_loop(decades, phase_degrees):
+    return np.exp(decades * np.log(10)) * np.exp(1j * np.radians(phase_degrees))
+
+
+DECADES = np.log10(FREQUENCY)
+# |T| falls through 1 at 100 Hz, rises through it at 1 kHz and falls again at 10 kHz
+MAGNITUDE_DECADES = -(DECADES - 2) * (DECADES - 3) * (DECADES - 4) / 6
+
+
+@pytest.mark.parametrize("phase, worst", [
+    (-60 - 20 * DECADES, 40),
+    (np.where(DECADES <= 2, -60 - 40 * DECADES, -140 + 20 * (DECADES - 2)), 40),
+])
+def test_margin_takes_worst_crossing_in_either_order(tmp_path, phase, worst):
+    write_loop(tmp_path, shaped_loop(MAGNITUDE_DECADES, phase))
+    assert measure.margin_deg(tmp_path / "loop") == pytest.approx(worst, abs=0.01)
+
+
+def test_margin_of_ngspice_two_pole_loop(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    deck = tmp_path / "two_pole_loop.sp"
+    shutil.copy(CASES / "two_pole_loop.sp", deck)
+    done = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    values = {name: spice_number(text) for name, text in re.findall(r"(\w+)=(\S+)", re.search(r"(?m)^\.param (.*)$", deck.read_text())[1])}
+    dc_gain = values["gm1"] * values["r1"] * values["gm2"] / (1 / values["ro"] + 1 / values["rload"])
+    first_pole = 1 / (2 * math.pi * values["r1"] * values["c1"])
+    second_pole = (1 / values["ro"] + 1 / values["rload"]) / (2 * math.pi * (values["co"] + values["cload"]))
+    # (1 + (f/p1)^2)(1 + (f/p2)^2) = dc_gain^2, a quadratic in f^2
+    a = 1 / (first_pole * second_pole) ** 2
+    b = 1 / first_pole ** 2 + 1 / second_pole ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * (1 - dc_gain ** 2))) / (2 * a))
+    expected = 180 - math.degrees(math.atan(crossing / first_pole) + math.atan(crossing / second_pole))
+    assert 40 < expected < 70
+
+    done = run_measure(tmp_path, "margin", "loop")
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "pm_deg") == pytest.approx(expected, abs=0.5)
+
+
+def test_margin_refuses_no_loop_gain(tmp_path):
+    parameters, loop = amplifier_network()
+    write_loop(tmp_path, loop / 5000)
+    with pytest.raises(MeasureError, match="not above 1"):
+        measure.margin_deg(tmp_path / "loop")
+
+
+def test_margin_refuses_gain_that_never_falls(tmp_path):
+    write_loop(tmp_path, np.full(len(FREQUENCY), 100 * np.exp(-0.5j)))
+    with pytest.raises(MeasureError, match="never falls below 1"):
+        measure.margin_deg(tmp_path / "loop")
+
+
+def test_margin_refuses_positive_feedback(tmp_path):
+    parameters, loop = amplifier_network()
+    write_loop(tmp_path, -loop)
+    with pytest.raises(MeasureError, match="positive feedback"):
+        measure.margin_deg(tmp_path / "loop")
+
+
+def test_margin_refuses_missing_current_file(tmp_path):
+    parameters, loop = amplifier_network()
+    write_network(tmp_path, *parameters)
+    (tmp_path / "loop_current.txt").unlink()
+    done = run_measure(tmp_path, "margin", "loop")
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+    assert "=" not in done.stdout
+
+
+def test_margin_refuses_garbled_voltage_file(tmp_path):
+    parameters, loop = amplifier_network()
+    write_network(tmp_path, *parameters)
+    lines = (tmp_path / "loop_voltage.txt").read_text().splitlines()
+    lines[100] = lines[100][:30]
+    (tmp_path / "loop_voltage.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="columns"):
+        measure.margin_deg(tmp_path / "loop")
+
+
+def test_margin_refuses_one_vector_in_voltage_file(tmp_path):
+    parameters, loop = amplifier_network()
+    write_network(tmp_path, *parameters)
+    shutil.copy(tmp_path / "loop_current.txt", tmp_path / "loop_voltage.txt")
+    with pytest.raises(MeasureError, match="columns"):
+        measure.margin_deg(tmp_path / "loop")
+
+
+def test_margin_refuses_files_of_two_sweeps(tmp_path):
+    parameters, loop = amplifier_network()
+    write_network(tmp_path, *parameters)
+    lines = (tmp_path / "loop_current.txt").read_text().splitlines()
+    (tmp_path / "loop_current.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="one frequency grid"):
+        measure.margin_deg(tmp_path / "loop")
+
+
+# DRIFT
+
+def test_box_drift_known_answer():
+    drift = measure.box_drift_ppm([-40, 27, 125], [0.7998, 0.8000, 0.8010], 0.8)
+    assert drift == pytest.approx(0.0012 / (0.8 * 165) * 1e6, rel=1e-9)
+    assert drift == pytest.approx(9.0909, abs=1e-4)
+
+
+def test_box_drift_takes_extremes_in_either_order():
+    temperatures = np.arange(-40, 126, 5)
+    bow = 0.8 + 1e-6 * (temperatures - 40) ** 2
+    expected = (bow.max() - bow.min()) / (0.8 * 165) * 1e6
+    assert measure.box_drift_ppm(temperatures, bow, 0.8) == pytest.approx(expected, rel=1e-12)
+    assert measure.box_drift_ppm(temperatures[::-1], bow[::-1], 0.8) == pytest.approx(expected, rel=1e-12)
+    assert measure.box_drift_ppm(temperatures, -bow + 1.6, 0.8) == pytest.approx(expected, rel=1e-12)
+
+
+def test_box_drift_scales_with_reference():
+    assert measure.box_drift_ppm([-40, 125], [0.8, 0.8033], 0.4) == pytest.approx(50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("temperatures, values, reference", [
+    ([-40, 125], [0.8], 0.8),
+    ([27], [0.8], 0.8),
+    ([27, 27], [0.8, 0.801], 0.8),
+    ([-40, 125], [0.8, float("nan")], 0.8),
+    ([-40, 125], [0.8, 0.801], 0.0),
+    ([-40, 125], [0.8, 0.801], -0.8),
+])
+def test_box_drift_refuses_bad_input(temperatures, values, reference):
+    with pytest.raises(ValueError):
+        measure.box_drift_ppm(temperatures, values, reference)
+
+
+# DRIFT TABLE OF THE COMMAND BENCHES
+
+def write_sweeps(folder, code, vref_of_temperature, restart_step=0.0):
+    write_transient(folder / f"drift_code{code}_27.txt", [27.0], [vref_of_temperature(27.0)])
+    write_transient(folder / f"drift_code{code}_up.txt", drift.UPWARD, [vref_of_temperature(t) for t in drift.UPWARD])
+    write_transient(folder / f"drift_code{code}_down.txt", drift.DOWNWARD,
+                    [vref_of_temperature(t) + restart_step * (t == 25) for t in drift.DOWNWARD])
+
+
+def bowed(temperature):
+    return 0.8 - 1e-7 * (temperature - 40) ** 2
+
+
+def test_drift_table_known_answer(tmp_path):
+    write_sweeps(tmp_path, 3, bowed)
+    reference, values, ppm = drift.sweep_table(tmp_path, [3])[3]
+    assert reference == pytest.approx(bowed(27))
+    assert len(values) == 34
+    assert ppm == pytest.approx((bowed(40) - bowed(125)) / (bowed(27) * 165) * 1e6, rel=1e-6)
+
+
+def test_best_code_in_either_order():
+    assert drift.best_code({0: 9.0, 1: 4.0, 2: 7.0}) == 1
+    assert drift.best_code({0: 4.0, 1: 9.0, 2: 7.0}) == 0
+    assert drift.best_code({0: 9.0, 1: 7.0, 2: 4.0}) == 2
+    assert drift.best_code({5: 4.0, 6: 4.0}) == 5
+
+
+def test_drift_table_refuses_zero_current_state(tmp_path):
+    write_sweeps(tmp_path, 0, lambda t: 0.0 if t < -20 else bowed(t))
+    with pytest.raises(drift.BenchError, match="off the running state"):
+        drift.sweep_table(tmp_path, [0])
+
+
+def test_drift_table_refuses_two_states_at_restart(tmp_path):
+    write_sweeps(tmp_path, 0, bowed, restart_step=1e-3)
+    with pytest.raises(drift.BenchError, match="two different states"):
+        drift.sweep_table(tmp_path, [0])
+
+
+def test_drift_table_refuses_short_or_missing_sweep(tmp_path):
+    write_sweeps(tmp_path, 0, bowed)
+    lines = (tmp_path / "drift_code0_up.txt").read_text().splitlines()
+    (tmp_path / "drift_code0_up.txt").write_text("\n".join(lines[:-2]) + "\n")
+    with pytest.raises(drift.BenchError, match="stopped early"):
+        drift.sweep_table(tmp_path, [0])
+    with pytest.raises(drift.BenchError, match="missing"):
+        drift.sweep_table(tmp_path, [1])

@@ -1,0 +1,89 @@
+# arlumo
+
+arlumo is a curvature-corrected 0.8 V bandgap reference hard macro on SKY130 for a processor. It
+runs from the 3.0 to 3.6 V I/O rail, drives up to 2 pF with no DC load, wakes from power-down in
+under 10 us and holds 30 ppm/C from -40 to 125 C after a trim at 27 C. A test mode brings its
+inner nodes to a test pin so that a production tester can choose the trim code.
+
+A current-mode core makes a PTAT current and a CTAT current around a 1:8 pnp_05v5 array. A
+weak-inversion translinear squarer divides the squared PTAT current by the flat current, and the
+three currents are summed in a tapped res_high_po string. The PTAT-squared current cancels the
+bow that a first-order reference leaves. Four trim bits shunt binary segments of the string's PTAT
+leg.
+
+## Block diagram
+
+```
+ vddio (3.0-3.6 V)
+   |-- arlumo_startup --- follower feed of vreg, kick, preset --------+
+   |-- arlumo_prereg ---- vreg (1.8 V = 2.25 x vref) --------------+  |
+   |-- arlumo_lshift x3 (pd, buffer off, buffer swap)              |  |
+   |-- arlumo_testbuf -----------------------------------> atest   v  v
+   |        ^ tin                                        arlumo_core (drawn later)
+   |   arlumo_testmux <-- ve1, ve2, p2mon, vref, r1_top --  PTAT loop, CTAT loop,
+   |        ^ sel[2:0]                                      squarer, string --> vref (2 pF)
+ vccd (1.8 V)
+   |-- test-mode logic (not built yet): pd, code[3:0], sel[2:0]
+```
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| vddio | supply | 3.0 to 3.6 V | analog supply |
+| vccd | supply | 1.62 to 1.98 V | logic supply |
+| vss | ground | | ground for both domains |
+| pd | input | vccd | 1 powers the reference down |
+| code[3:0] | input | vccd | trim code, 1000 is the centre |
+| sel[2:0] | input | vccd | test-pin selection (table below) |
+| vref | output | analog | 0.8 V reference, at most 2 pF, no DC load |
+| atest | output | analog | buffered test node, high impedance when nothing is selected |
+
+Until the test-mode logic exists, the macro's netlist (netlist/arlumo.spice) takes the logic's
+outputs pd, code and sel as its ports.
+
+| sel | Node on atest |
+|---|---|
+| 000, 111 | none (buffer off) |
+| 001 | ve1, emitters of Q1 |
+| 010 | ve2, emitter of Q2 |
+| 011 | p2mon, PTAT-squared monitor |
+| 100 | vref |
+| 101 | vref, buffer inputs swapped |
+| 110 | r1_top, top of R1 |
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from the schematic (no block is drawn yet). Rows that are not met or
+not built yet are listed in signoff/pending, which `make test` prints.
+
+## Use
+
+The project needs `signoff`, the project's sign-off command, installed on the machine with
+ngspice 45 and the SKY130 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+```
+make setup && make bench CORNER=tt TEMP=27 CODE=1000
+make test
+```
+
+The first line makes a Python environment in build/venv and runs the main bench (wake-up, supply
+current and reference value) at one corner. The second runs the unit tests and `signoff run` on
+every configuration in signoff/, then prints the pending list. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make bench CORNER=ss TEMP=-40 CODE=0110` | wake bench at one corner, temperature and code |
+| `make tester-trim SEED=7` | one mismatch sample through the tester's trim flow |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| netlist/ | one hand-written SPICE block a file, and the hierarchy netlist/arlumo.spice |
+| benches/ | ngspice decks and the command benches |
+| arlumo/ | measurement code and arlumo.trim |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest cases, inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, design notes |
