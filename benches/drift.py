@@ -15,12 +15,18 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 TEMPERATURES = np.arange(-40, 126, 5)
 REFERENCE_TEMPERATURE = 27
-# Both halves of the sweep start at 25 C, next to the reference point, and walk outward.
-UPWARD = TEMPERATURES[TEMPERATURES >= 25]
-DOWNWARD = TEMPERATURES[TEMPERATURES <= 25][::-1]
+# ngspice drops the running state on a temperature step of 1 C or more (the start-up block's
+# nodes fail to converge and gmin stepping then finds the zero-current state), so both sweeps
+# walk in quarter degrees and the box method reads every twentieth point.
+FINE_STEP = 0.25
+START = 25
+UPWARD = np.arange(START, 125 + FINE_STEP / 2, FINE_STEP)
+DOWNWARD = np.arange(START, -40 - FINE_STEP / 2, -FINE_STEP)
 RUNNING = (0.7, 0.9)
 # The two solutions at 25 C come from separate starts, so a larger gap means two states.
 RESTART_TOLERANCE = 20e-6
+# Largest change of vref between neighbouring quarter-degree points on the running state
+STEP_TOLERANCE = 1e-3
 CODES = range(16)
 
 FINGERPRINT = [("m", "show", "delvto"), ("r", "show", "resistance"), ("c", "show", "capacitance"),
@@ -105,6 +111,17 @@ ctest atest 0 100p
 """
 
 
+def running_nodeset():
+    """Start of each DC sweep on the running state, since the zero-current state also solves the macro."""
+    return """\
+* RUNNING STATE
+.nodeset v(xdut.xmacro.kick)=0.555 v(xdut.xmacro.vreg)=1.8 v(vref)=0.8 v(xdut.xmacro.isense)=3.3
+.nodeset v(xdut.xmacro.xstartup.run)=3.3 v(xdut.xmacro.xstartup.run_b)=0
+.nodeset v(xdut.xmacro.xprereg.gate)=2.06 v(xdut.xmacro.ibias_prereg)=2.05 v(xdut.xmacro.xprereg.bias_ready)=3.3
+.nodeset v(xdut.xmacro.xcore.ctat_gate)=0.537 v(xdut.xmacro.ve1)=0.673 v(xdut.xmacro.ve2)=0.619 v(xdut.xmacro.r1_top)=0.673
+"""
+
+
 def fingerprint_commands(tag):
     lines = ["set width=1000"]
     for device, command, parameter in FINGERPRINT:
@@ -129,15 +146,14 @@ def read_fingerprint(folder, tag):
 
 
 def drift_deck(run, codes, title, fingerprint=None):
-    lines = [title, circuit(run), f'.include "{ROOT / "benches/static.inc"}"', "vpd pd_in 0 0", "", ".control",
-             "set num_threads=1", "set numdgt=12"]
+    lines = [title, circuit(run), running_nodeset(), f'.include "{ROOT / "benches/static.inc"}"', "vpd pd_in 0 0", "",
+             ".control", "set num_threads=1", "set numdgt=12"]
     for code in codes:
         lines += ["", f"* CODE {code}", f"alterparam code={code}", "reset"]
         if fingerprint:
             lines += fingerprint_commands(f"{fingerprint}_code{code}")
-        lines += [f"dc temp {REFERENCE_TEMPERATURE} {REFERENCE_TEMPERATURE} 1", f"wrdata drift_code{code}_27.txt v(vref)",
-                  f"dc temp {UPWARD[0]} {UPWARD[-1]} 5", f"wrdata drift_code{code}_up.txt v(vref)",
-                  f"dc temp {DOWNWARD[0]} {DOWNWARD[-1]} -5", f"wrdata drift_code{code}_down.txt v(vref)"]
+        lines += [f"dc temp {UPWARD[0]:g} {UPWARD[-1]:g} {FINE_STEP:g}", f"wrdata drift_code{code}_up.txt v(vref)",
+                  f"dc temp {DOWNWARD[0]:g} {DOWNWARD[-1]:g} {-FINE_STEP:g}", f"wrdata drift_code{code}_down.txt v(vref)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -169,22 +185,38 @@ def read_sweep(path, temperatures):
     return values[:, 0]
 
 
+def pick(temperatures, values, wanted):
+    """values at the wanted temperatures, each of which must lie on the sweep."""
+    picked = []
+    for temperature in wanted:
+        index = int(np.argmin(np.abs(temperatures - temperature)))
+        if abs(temperatures[index] - temperature) > 1e-6:
+            raise BenchError(f"the sweep has no point at {temperature:g} C")
+        picked.append(values[index])
+    return np.array(picked)
+
+
 def read_code(folder, code):
-    """Reference value at 27 C and vref over TEMPERATURES, checked to sit on the running state."""
-    reference = read_sweep(folder / f"drift_code{code}_27.txt", [REFERENCE_TEMPERATURE])[0]
+    """Reference value at 27 C and vref over TEMPERATURES, every swept point checked to sit on the running state."""
     upward = read_sweep(folder / f"drift_code{code}_up.txt", UPWARD)
     downward = read_sweep(folder / f"drift_code{code}_down.txt", DOWNWARD)
     if abs(upward[0] - downward[0]) > RESTART_TOLERANCE:
-        raise BenchError(f"code {code}: the two sweeps start at 25 C on {upward[0]:.6f} V and {downward[0]:.6f} V, "
+        raise BenchError(f"code {code}: the two sweeps start at {START} C on {upward[0]:.6f} V and {downward[0]:.6f} V, "
                          "so they found two different states")
     temperatures = np.concatenate([DOWNWARD[::-1], UPWARD[1:]])
     values = np.concatenate([downward[::-1], upward[1:]])
     low, high = RUNNING
-    for temperature, value in [(REFERENCE_TEMPERATURE, reference), *zip(temperatures, values)]:
+    for temperature, value in zip(temperatures, values):
         if not low <= value <= high:
             raise BenchError(f"code {code} at {temperature:g} C: vref is {value:.4f} V, off the running state "
                              f"({low} to {high} V)")
-    return reference, values
+    jumps = np.abs(np.diff(values))
+    if jumps.max() > STEP_TOLERANCE:
+        where = int(np.argmax(jumps))
+        raise BenchError(f"code {code}: vref jumps {jumps[where] * 1e3:.2f} mV between {temperatures[where]:g} and "
+                         f"{temperatures[where + 1]:g} C, so the sweep changed state")
+    reference = pick(temperatures, values, [REFERENCE_TEMPERATURE])[0]
+    return reference, pick(temperatures, values, TEMPERATURES)
 
 
 def best_code(drifts):

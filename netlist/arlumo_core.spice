@@ -228,12 +228,26 @@ xsink_testbuf sink_testbuf_low sink_testbuf vss vss sky130_fd_pr__nfet_01v8 w=2 
 xsink_testbuf_cascode ibias_testbuf vreg sink_testbuf_low vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * PRESET
-* While preset is high both amplifier outputs are tied to replicas of their gain devices' gates,
-* fed from the PTAT bank that the kick has turned on, so neither output slews from a rail.
-xreplica_ptat replica_feed replica_feed replica_ptat_low vss sky130_fd_pr__nfet_01v8 w=64 l=4 as=18.56 ad=18.56 ps=129.16 pd=129.16 $ eight gain devices, at the unit density of one
+* While preset is high the start-up sinks its full kick from both mirror banks' gates, tied
+* together, and eight extra master units share it with the four masters. Both amplifier outputs
+* are tied to replicas of their gain devices' gates. The banks then sit near their running
+* current, a unit carrying about a tenth of the kick, and neither output slews from a rail.
+xpreset_master preset_master ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight units, short, as only its current matters
+xpreset_master_switch preset_master preset ptat_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpreset_banks ctat_gate preset ptat_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* PTAT replica, eight gain devices fed by eight units
+xreplica_ptat replica_feed replica_feed replica_ptat_low vss sky130_fd_pr__nfet_01v8 w=64 l=4 as=18.56 ad=18.56 ps=129.16 pd=129.16
 xreplica_ptat_enable replica_ptat_low preset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpreset_ptat gain_ptat preset replica_feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpreset_ctat gain_ctat preset replica_feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* CTAT replica, eight degenerated gain devices at the CTAT master's current
+xreplica_ctat_feed replica_ctat ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ twenty units, as the CTAT unit carries a little more than the PTAT unit
+xreplica_ctat replica_ctat replica_ctat replica_ctat_source vss sky130_fd_pr__nfet_01v8 w=64 l=4 as=18.56 ad=18.56 ps=129.16 pd=129.16
+xreplica_ctat_degenerate replica_ctat_source replica_ctat_piece vss arlumo_core_unit $ ten units over eight
+xreplica_ctat_quarter replica_ctat_piece replica_ctat_low vss sky130_fd_pr__res_high_po w=1 l=5
+xreplica_ctat_enable replica_ctat_low preset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpreset_ctat gain_ctat preset replica_ctat vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * WIRES
 cwire_ve1 ve1 vss 20f

@@ -46,10 +46,10 @@ xblock isense follower_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 a
 xsink_feed sink_n bias_p vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsink_diode sink_n sink_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xkick kick sink_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.14 uA holds the core off its zero-current state until release
-* The full kick, 2.2 uA, flows only while the amplifiers are preset, since the PTAT bank's gates
+* The full kick, 10 uA, flows only while the amplifiers are preset, since the PTAT bank's gates
 * hold several picofarads. A kick that large left on until release is a current step that the
 * core cannot follow, and vref falls with vreg into the zero-current state.
-xkick_fast kick sink_n kick_fast vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xkick_fast kick sink_n kick_fast vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58
 xkick_fast_enable kick_fast preset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xthreshold isense sink_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsink_off_run sink_n run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -1,0 +1,72 @@
+arlumo output noise
+.include ../netlist/arlumo.spice
+.include drive.inc
+.include static.inc
+
+* SUPPLIES AND MACRO
+* pd is low at the operating point. The transient wakes the macro from power-down at 2 us.
+* vddio is the noise analysis's input source, so it carries an AC value.
+vvddio vddio 0 dc {vdd} ac 1
+vvccd vccd 0 {vccd}
+vpd pd_in 0 dc 0 pwl(0 {vccd} 2u {vccd} 2.002u 0)
+xdut vddio vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo
+cvref vref 0 2p
+rtester atest 0 10meg
+ctester atest 0 100p
+
+* RUNNING STATE
+* The core is self-biased and the pass gate is held at vddio until the core's bias exists, so an
+* operating point found from scratch is the zero-current state. The transient wakes the macro,
+* and its last values become the nodesets of the operating point at this corner.
+.param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
+.nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
+.nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.xmacro.xprereg.gate)={running_gate}
+.option sparse
+
+.control
+set num_threads=1
+
+* WAKE-UP
+save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.xmacro.xprereg.gate)
+tran 20n 40u
+let last = length(v(vref)) - 1
+let woken_vreg = v(xdut.xmacro.vreg)[last]
+let woken_vref = v(vref)[last]
+let woken_kick = v(xdut.xmacro.kick)[last]
+let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
+let woken_gate = v(xdut.xmacro.xprereg.gate)[last]
+if woken_vref lt 0.75 | woken_vref gt 0.85
+  echo "Error: noise: the macro did not wake, vref is $&woken_vref V after 40 us"
+end
+alterparam running_vreg=$&woken_vreg
+alterparam running_vref=$&woken_vref
+alterparam running_kick=$&woken_kick
+alterparam running_prereg=$&woken_prereg
+alterparam running_gate=$&woken_gate
+reset
+
+* OPERATING POINT
+* The transient's save list is dropped, since noise writes nothing while one is set.
+delete all
+op
+let vref_op = v(vref)
+let vreg_op = v(xdut.xmacro.vreg)
+
+* OUTPUT NOISE
+* Sparse, not KLU, because KLU breaks .noise. Fully-on nfet_g5v0d10v5 switches in the test buffer
+* and the start-up give nan in a per-device summary (negative thermal noise), but none of them
+* reaches vref: the summed spectrum is finite. A tt run with a per-device summary showed noise
+* from every res_high_po body, about 57 uVrms of the total together.
+if vref_op lt 0.75 | vref_op gt 0.85 | vreg_op lt 1.7 | vreg_op gt 1.9
+  echo "Error: noise: the operating point is off the running state (vref $&vref_op V, vreg $&vreg_op V)"
+else
+  noise v(vref) vvddio dec 20 10 100k
+  let vref_uvrms = 1e6*onoise_total
+  if vref_uvrms gt 0 & vref_uvrms lt 1e6
+    echo "vref_uvrms = $&vref_uvrms"
+  else
+    echo "Error: noise: the integrated output noise is $&vref_uvrms uVrms"
+  end
+end
+.endc
+.end

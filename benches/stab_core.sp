@@ -1,0 +1,83 @@
+arlumo core stability
+.include ../netlist/arlumo.spice
+.include drive.inc
+.include static.inc
+
+* SUPPLIES AND MACRO
+* pd is low at the operating point. The transient wakes the macro from power-down at 2 us.
+vvddio vddio 0 {vdd}
+vvccd vccd 0 {vccd}
+vpd pd_in 0 dc 0 pwl(0 {vccd} 2u {vccd} 2.002u 0)
+xdut vddio vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo
+cvref vref 0 2p
+rtester atest 0 10meg
+ctester atest 0 100p
+
+* INJECTION
+* Current into the amplifier side of each probe, zero until its own AC run
+iinject_ptat 0 xdut.xmacro.xcore.amp_ptat dc 0 ac 0
+iinject_ctat 0 xdut.xmacro.xcore.amp_ctat dc 0 ac 0
+
+* RUNNING STATE
+* The core is self-biased and the pass gate is held at vddio until the core's bias exists, so an
+* operating point found from scratch is the zero-current state. The transient wakes the macro,
+* and its last values become the nodesets of the operating point at this corner.
+.param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
+.nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
+.nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.xmacro.xprereg.gate)={running_gate}
+
+.control
+set num_threads=1
+
+* WAKE-UP
+save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.xmacro.xprereg.gate)
+tran 20n 40u
+let last = length(v(vref)) - 1
+let woken_vreg = v(xdut.xmacro.vreg)[last]
+let woken_vref = v(vref)[last]
+let woken_kick = v(xdut.xmacro.kick)[last]
+let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
+let woken_gate = v(xdut.xmacro.xprereg.gate)[last]
+if woken_vref lt 0.75 | woken_vref gt 0.85
+  echo "Error: stab_core: the macro did not wake, vref is $&woken_vref V after 40 us"
+end
+alterparam running_vreg=$&woken_vreg
+alterparam running_vref=$&woken_vref
+alterparam running_kick=$&woken_kick
+alterparam running_prereg=$&woken_prereg
+alterparam running_gate=$&woken_gate
+reset
+
+* OPERATING POINT
+save v(vref) v(xdut.xmacro.vreg) v(xdut.xmacro.xcore.amp_ptat) v(xdut.xmacro.xcore.gain_ptat)
++ v(xdut.xmacro.xcore.amp_ctat) v(xdut.xmacro.xcore.gain_ctat)
++ i(v.xdut.xmacro.xcore.vprobe_ptat) i(v.xdut.xmacro.xcore.vprobe_ctat)
+op
+let vref_op = v(vref)
+let vreg_op = v(xdut.xmacro.vreg)
+
+* DOUBLE INJECTION, PTAT LOOP, THEN CTAT LOOP
+* The probe files are written only from the running state, so a bad operating point leaves the
+* margin with no input.
+if vref_op lt 0.75 | vref_op gt 0.85 | vreg_op lt 1.7 | vreg_op gt 1.9
+  echo "Error: stab_core: the operating point is off the running state (vref $&vref_op V, vreg $&vreg_op V)"
+else
+  alter @v.xdut.xmacro.xcore.vprobe_ptat[acmag]=1
+  ac dec 20 1 1g
+  wrdata ptat_voltage.txt v(xdut.xmacro.xcore.amp_ptat) v(xdut.xmacro.xcore.gain_ptat)
+  alter @v.xdut.xmacro.xcore.vprobe_ptat[acmag]=0
+  alter @iinject_ptat[acmag]=1
+  ac dec 20 1 1g
+  wrdata ptat_current.txt i(v.xdut.xmacro.xcore.vprobe_ptat)
+  alter @iinject_ptat[acmag]=0
+
+  alter @v.xdut.xmacro.xcore.vprobe_ctat[acmag]=1
+  ac dec 20 1 1g
+  wrdata ctat_voltage.txt v(xdut.xmacro.xcore.amp_ctat) v(xdut.xmacro.xcore.gain_ctat)
+  alter @v.xdut.xmacro.xcore.vprobe_ctat[acmag]=0
+  alter @iinject_ctat[acmag]=1
+  ac dec 20 1 1g
+  wrdata ctat_current.txt i(v.xdut.xmacro.xcore.vprobe_ctat)
+end
+.endc
+.end

@@ -1,0 +1,19 @@
+# arlumo design notes
+
+Each entry is a design failure met while building the macro: what failed, its cause and its fix. Figures come from schematic runs at tt unless the entry says otherwise.
+
+## Core
+
+**Curvature slope too large.** The first string (R2 of 54 units, 4 fixed units above the trim segments) gave vref a slope of about +100 uV/K at code 1000 with an ideal 1.8 V vreg. The PTAT share of vref was too large for the zero-slope value of 0.800 V. We moved to R2 of 53 units and 2 fixed units with a centring piece in the lower leg, which gives 3.3 ppm/C at tt with the best code.
+
+**Loops nearly unstable.** With 0.8 pF on each amplifier output the PTAT loop had 26 deg of phase margin and the CTAT loop had none (-21 deg) in a loop-gain run with an ideal vreg. The CTAT path has about 10 dB more gain than the PTAT path, and the gain stage into each diode master adds a pole near the crossover. The dominant capacitors are now 3.2 pF (PTAT) and 7.2 pF (CTAT), which gives 54 to 59 deg at tt, ss and ff with an ideal vreg.
+
+## Start-up
+
+**Wake took 14 us and vreg reached 2.2 V.** The amplifier preset first ran until the start-up released, so both loops stayed open until the pre-regulator took over. That hand-over waits for 2.25 x vref to pass the follower's level, so vref climbed open-loop to 0.87 V and the pre-regulator then drove vreg to 2.2 V. The preset now ends on its own delay of about 3 us after pd falls, and the loops close on the follower's rail.
+
+**A large kick left on until release lost the core.** A 1 to 2 uA kick that lasts until release is a current step at release that the core cannot follow. vref fell, vreg followed it at 2.25 x vref, and below about 1.4 V the core loses headroom, so vref and vreg collapsed together into the zero-current state with the start-up already released. A small kick (0.14 uA) alone did not start the core at all (vref stayed at 40 mV). The kick is now 10 uA while the preset lasts and 0.14 uA from then until release.
+
+**Preset too weak and at the wrong level.** One kick of 1.1 uA took about 1.5 us to pull down the PTAT bank's gates (several picofarads), and one replica at PTAT level preset both amplifier outputs, so the CTAT output started 0.17 V low because of its leg's degeneration and the CTAT bank was not kicked at all. vref then took 4 us more after the preset. The preset now ties both banks' gates together with eight extra master units, so that a unit carries about a tenth of the kick, near its running current, and the CTAT output has a replica of its own with the degeneration scaled. Wake is now 6.8 to 8.7 us at tt from -40 to 125 C (wake bench, schematic).
+
+**vreg overshoots after a short sleep.** After a 0.05 us sleep vref overshoots to about 0.9 V as the preset ends, and the pre-regulator follows it to 2.03 V at 27 C and 2.14 V at -40 C (wake bench, tt, schematic), above the 1.98 V that the thin-oxide devices on vreg take. This is still open and stands on the pending list.
