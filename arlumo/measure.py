@@ -219,8 +219,8 @@ def main(arguments=None):
                         help="edge time and end of its record in seconds; one figure is printed for each window")
     settle.add_argument("--band", type=float, default=1e-3, help="half width of the band in volts")
     settle.add_argument("--name", default="settle_us")
-    margin = commands.add_parser("margin", help="phase margin from PREFIX_voltage.txt and PREFIX_current.txt")
-    margin.add_argument("prefix")
+    margin = commands.add_parser("margin", help="phase margin from PREFIX_voltage.txt and PREFIX_current.txt, one figure a prefix")
+    margin.add_argument("prefix", nargs="+")
     margin.add_argument("--name", default="pm_deg")
     options = parser.parse_args(arguments)
 
@@ -233,7 +233,7 @@ def main(arguments=None):
                 raise MeasureError("settle needs an --edge or a --window")
             values = [settle_us(run_path(options.file), edge, options.band, end) for edge, end in windows]
         else:
-            values = [margin_deg(run_path(options.prefix))]
+            values = [margin_deg(run_path(prefix)) for prefix in options.prefix]
     except MeasureError as error:
         print(f"arlumo.measure: {error}", file=sys.stderr)
         return 1

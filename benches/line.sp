@@ -17,19 +17,23 @@ ctester atest 0 100p
 
 .control
 set num_threads=1
-save v(vref)
+save v(vref) v(vddio)
 tran 20n 70u
 meas tran vref_low avg v(vref) from=25u to=30u
 meas tran vref_middle avg v(vref) from=45u to=50u
 meas tran vref_high avg v(vref) from=65u to=70u
+meas tran supply_low avg v(vddio) from=25u to=30u
+meas tran supply_high avg v(vddio) from=65u to=70u
 compose levels values $&vref_low $&vref_middle $&vref_high
 let span = 1000*(vecmax(levels) - vecmin(levels))
+let supply_step = supply_high - supply_low
 
-* A reference that never woke would give a small span, so it prints no figure.
-if vecmin(levels) > 0.7 & vecmax(levels) < 0.9
+* A reference that never woke, or a supply that did not move, would give a small span, so
+* either prints no figure.
+if vecmin(levels) > 0.7 & vecmax(levels) < 0.9 & supply_step > 0.59 & supply_step < 0.61
   echo "delta_mv = $&span"
 else
-  echo "line: the reference is not running"
+  echo "Error: line: the reference is not running or the supply did not step"
 end
 .endc
 .end

@@ -24,6 +24,9 @@ iinject 0 xdut.xmacro.xprereg.amplifier_out dc 0 ac 0
 .param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
 .nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
 .nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.xmacro.xprereg.gate)={running_gate}
+* With the default limit of 100 iterations, the operating point at ss and ff falls through
+* dynamic gmin stepping into true gmin stepping, which lands in the zero-current state.
+.option itl1=1000
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reading it against the specification
-and working concrete cases through it by hand. Every finding below came with a failing case. The
+and working concrete cases through it step by step. Every finding below came with a failing case. The
 plan was changed for each one, and no limit was eased. Findings R12 to R14 came from a second
 reading of the plan and were worked into the first cut of the circuits.
 
@@ -49,7 +49,7 @@ reading of the plan and were worked into the first cut of the circuits.
        up low, drawing 21 uA and driving atest.
      - Serious
      - A weak thick-oxide pull toward the safe state on each shifter, overridden by the input.
-     - startup bench, supply-order case (iddio_novccd_na)
+     - startup bench, vccd-absent case (vccd_absent_current)
    * - R6
      - The tester repeats a frame and one tck edge is missed. Odd parity passes the slipped frame.
      - Serious
