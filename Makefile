@@ -1,7 +1,7 @@
 CORNER ?= tt
 TEMP ?= 27
 CODE ?= 1000
-SEED ?= 1
+SAMPLES ?= 1
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
@@ -25,7 +25,7 @@ bench: setup
 	signoff sim signoff/arlumo.toml wake --corner $(CORNER) --at temp=$(TEMP) --at code=$$((2#$(CODE)))
 
 tester-trim: setup
-	signoff sim signoff/arlumo.toml tester_trim --corner tt --seed $(SEED)
+	signoff sim signoff/arlumo.toml tester_trim --corner tt --samples $(SAMPLES)
 
 # TESTS
 test: pytest signoff pending

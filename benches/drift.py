@@ -8,26 +8,36 @@ from pathlib import Path
 
 import numpy as np
 
-from arlumo.measure import MeasureError, box_drift_ppm, read_wrdata
+from arlumo.measure import box_drift_ppm
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 TEMPERATURES = np.arange(-40, 126, 5)
 REFERENCE_TEMPERATURE = 27
-# ngspice drops the running state on a temperature step of 1 C or more (the start-up block's
-# nodes fail to converge and gmin stepping then finds the zero-current state), so both sweeps
-# walk in quarter degrees and the box method reads every twentieth point.
-FINE_STEP = 0.25
-START = 25
-UPWARD = np.arange(START, 125 + FINE_STEP / 2, FINE_STEP)
-DOWNWARD = np.arange(START, -40 - FINE_STEP / 2, -FINE_STEP)
-RUNNING = (0.7, 0.9)
-# The two solutions at 25 C come from separate starts, so a larger gap means two states.
-RESTART_TOLERANCE = 20e-6
-# Largest change of vref between neighbouring quarter-degree points on the running state
-STEP_TOLERANCE = 1e-3
+SWEEP_TEMPERATURES = np.array(sorted({*TEMPERATURES.tolist(), REFERENCE_TEMPERATURE}))
 CODES = range(16)
+MIDDLE_CODE = 8
+RUNNING = (0.7, 0.9)
+
+# The macro has a second, zero-current solution, and under the simulator's compatibility mode a DC
+# temperature sweep falls onto it. Each point is therefore its own operating point, steered by
+# nodesets that run through the node voltages of settled wake-up transients at both ends and in
+# the middle of the range.
+ANCHORS = (-40, 27, 125)
+ANCHOR_CODE = MIDDLE_CODE
+WAKE = 1e-6  # pd falls here
+SETTLED_AT = 30e-6  # end of each anchor transient, well past the wake time
+KEPT = 1e-6  # span at the end of each transient that is written out
+# Largest change of vref between neighbouring points of one code on the running state
+STEP_TOLERANCE = 2e-3
+# Each anchor transient and the sweep's point at its temperature and code must be one state.
+ANCHOR_TOLERANCE = 0.5e-3
+# Sources and logic nodes, which carry no nodeset
+DRIVEN = re.compile(r"^(vddio|vccd|word|pd|pd_in|code\d(_in)?|sel\d(_in)?)$")
+# The string's taps and switch gates follow the code, so a nodeset taken at the middle code would
+# fight the switches at the others. The solver finds them from vref and the code.
+STRING = "xdut.xmacro.xcore.xstring."
 
 FINGERPRINT = [("m", "show", "delvto"), ("r", "show", "resistance"), ("c", "show", "capacitance"),
                ("q", "showmod", "is")]
@@ -111,15 +121,15 @@ ctest atest 0 100p
 """
 
 
-def running_nodeset():
-    """Start of each DC sweep on the running state, since the zero-current state also solves the macro."""
-    return """\
-* RUNNING STATE
-.nodeset v(xdut.xmacro.kick)=0.555 v(xdut.xmacro.vreg)=1.8 v(vref)=0.8 v(xdut.xmacro.isense)=3.3
-.nodeset v(xdut.xmacro.xstartup.run)=3.3 v(xdut.xmacro.xstartup.run_b)=0
-.nodeset v(xdut.xmacro.xprereg.gate)=2.06 v(xdut.xmacro.ibias_prereg)=2.05 v(xdut.xmacro.xprereg.bias_ready)=3.3
-.nodeset v(xdut.xmacro.xcore.ctat_gate)=0.537 v(xdut.xmacro.ve1)=0.673 v(xdut.xmacro.ve2)=0.619 v(xdut.xmacro.r1_top)=0.673
-"""
+def word_logic(run, pd_source):
+    """The trim code comes from one source, word, so that a run can step it with alter. sel stays 000."""
+    vccd = run["vccd"]
+    lines = ["* LOGIC", f"vword word 0 {MIDDLE_CODE}"]
+    for bit in range(4):
+        lines.append(f"bcode{bit} code{bit}_in 0 v={vccd:g}*(floor(v(word)/{2 ** bit}+0.01)-2*floor(v(word)/{2 ** (bit + 1)}+0.01))")
+    lines += [f"vsel{bit} sel{bit}_in 0 0" for bit in range(3)]
+    lines.append(pd_source)
+    return "\n".join(lines) + "\n"
 
 
 def fingerprint_commands(tag):
@@ -145,16 +155,80 @@ def read_fingerprint(folder, tag):
     return values
 
 
-def drift_deck(run, codes, title, fingerprint=None):
-    lines = [title, circuit(run), running_nodeset(), f'.include "{ROOT / "benches/static.inc"}"', "vpd pd_in 0 0", "",
-             ".control", "set num_threads=1", "set numdgt=12"]
-    for code in codes:
-        lines += ["", f"* CODE {code}", f"alterparam code={code}", "reset"]
-        if fingerprint:
-            lines += fingerprint_commands(f"{fingerprint}_code{code}")
-        lines += [f"dc temp {UPWARD[0]:g} {UPWARD[-1]:g} {FINE_STEP:g}", f"wrdata drift_code{code}_up.txt v(vref)",
-                  f"dc temp {DOWNWARD[0]:g} {DOWNWARD[-1]:g} {-FINE_STEP:g}", f"wrdata drift_code{code}_down.txt v(vref)"]
-    lines += [".endc", ".end", ""]
+def anchor_deck(run, title):
+    """Wake-up transients at the anchor temperatures, each written out over its settled end."""
+    vccd = run["vccd"]
+    pd_source = f"vpd pd_in 0 pwl(0 {vccd:g} {WAKE:.9g} {vccd:g} {WAKE + 2e-9:.9g} 0)"
+    lines = [title, circuit(run), word_logic(run, pd_source), ".control", "set num_threads=1", "set filetype=ascii",
+             *fingerprint_commands("anchor_first")]
+    for temperature in ANCHORS:
+        lines += ["", f"* ANCHOR {temperature} C", f"option temp={temperature}",
+                  f"tran 0.1u {SETTLED_AT:.9g} {SETTLED_AT - KEPT:.9g} 100n", f"write {anchor_file(temperature)}", "destroy all"]
+    lines += ["", *fingerprint_commands("anchor_last"), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def anchor_file(temperature):
+    return f"anchor_{temperature:+d}c.raw".replace("+", "p").replace("-", "m")
+
+
+def read_anchor(path):
+    """{node: volts} at the last point of an ascii raw file, node voltages only."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing, so its anchor transient did not run")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError(f"{path} is not an ascii raw file of ngspice") from None
+    variables = [line.split() for line in lines[first:first + count]]
+    words = " ".join(lines[values_at:]).split()
+    if points < 2 or len(words) != points * (count + 1):
+        raise BenchError(f"{path} holds {len(words)} numbers where {points} points of {count} vectors need "
+                         f"{points * (count + 1)}, so the file is cut")
+    try:
+        last = [float(word) for word in words[-count:]]
+    except ValueError:
+        raise BenchError(f"{path}: its last point holds a word that is not a number") from None
+    nodes = {}
+    for (index, name, kind), value in zip(variables, last):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if not DRIVEN.match(node) and not node.startswith(STRING):
+            nodes[node] = value
+    if "vref" not in nodes:
+        raise BenchError(f"{path} holds no vref")
+    return nodes
+
+
+def nodeset_lines(anchors):
+    """Nodesets piecewise linear in the parameter tguess through the anchor transients' end values."""
+    low, middle, high = ANCHORS
+    tables = [anchors[temperature] for temperature in ANCHORS]
+    common = set(tables[0]).intersection(*tables[1:])
+    lines = [f".param tguess={REFERENCE_TEMPERATURE}"]
+    for node in sorted(common):
+        a, b, c = (table[node] for table in tables)
+        lines.append(f".nodeset v({node})={{{a:.6f}+{b - a:.6f}*min(tguess-({low}),{middle - low})/{middle - low}"
+                     f"+{c - b:.6f}*max(tguess-{middle},0)/{high - middle}}}")
+    return "\n".join(lines) + "\n"
+
+
+def sweep_deck(run, anchors, codes, title):
+    """One operating point at every temperature and code, each read out on its own line."""
+    lines = [title, circuit(run), word_logic(run, "vpd pd_in 0 0"), nodeset_lines(anchors), ".control",
+             "set num_threads=1", *fingerprint_commands("sweep_first")]
+    for temperature in SWEEP_TEMPERATURES:
+        lines += ["", f"* {temperature} C", f"alterparam tguess={temperature}", "reset", f"option temp={temperature}"]
+        for code in codes:
+            # A failed operating point would leave the last plot's vref to be read.
+            lines += [f"alter vword dc={code}", "destroy all", "op", "let value = v(vref)",
+                      f'echo "point {temperature} {code}"', "print value"]
+    lines += ["", *fingerprint_commands("sweep_last"), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -174,62 +248,85 @@ def run_ngspice(folder, deck):
 
 # RESULTS
 
-def read_sweep(path, temperatures):
-    try:
-        scale, values = read_wrdata(path)
-    except MeasureError as error:
-        raise BenchError(str(error)) from None
-    if len(scale) != len(temperatures) or not np.allclose(scale, temperatures, atol=1e-6):
-        raise BenchError(f"{path} holds temperatures {scale.tolist()} where the sweep has {len(temperatures)} points, "
-                         "so the sweep stopped early or the file is stale")
-    return values[:, 0]
+POINT = re.compile(r"^point (\S+) (\S+)$")
+VALUE = re.compile(r"^value = (\S+)$")
 
 
-def pick(temperatures, values, wanted):
-    """values at the wanted temperatures, each of which must lie on the sweep."""
-    picked = []
-    for temperature in wanted:
-        index = int(np.argmin(np.abs(temperatures - temperature)))
-        if abs(temperatures[index] - temperature) > 1e-6:
-            raise BenchError(f"the sweep has no point at {temperature:g} C")
-        picked.append(values[index])
-    return np.array(picked)
+def read_points(path, codes):
+    """{code: vref at each of SWEEP_TEMPERATURES} from the sweep's log, where every point is a marker line
+    followed by its value."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing, so the sweep did not run")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
+    found = {}
+    for number, line in enumerate(lines):
+        marker = POINT.match(line)
+        if not marker:
+            continue
+        following = VALUE.match(lines[number + 1]) if number + 1 < len(lines) else None
+        try:
+            key = (float(marker[1]), int(marker[2]))
+            value = float(following[1]) if following else None
+        except ValueError:
+            raise BenchError(f"{path}, line {number + 1}: '{line}' is not a point of the sweep") from None
+        if value is None or not np.isfinite(value):
+            raise BenchError(f"{path}: the point at {marker[1]} C, code {marker[2]} has no readable value")
+        if key in found:
+            raise BenchError(f"{path}: the point at {marker[1]} C, code {marker[2]} appears twice, so the log is mixed")
+        found[key] = value
+    table = {}
+    for code in codes:
+        missing = [f"{t:g}" for t in SWEEP_TEMPERATURES if (float(t), code) not in found]
+        if missing:
+            raise BenchError(f"{path}: code {code} has no point at {', '.join(missing[:5])} C, so the sweep stopped early")
+        table[code] = np.array([found[(float(t), code)] for t in SWEEP_TEMPERATURES])
+    if len(found) != len(codes) * len(SWEEP_TEMPERATURES):
+        raise BenchError(f"{path} holds {len(found)} points where the sweep has {len(codes) * len(SWEEP_TEMPERATURES)}")
+    return table
 
 
-def read_code(folder, code):
-    """Reference value at 27 C and vref over TEMPERATURES, every swept point checked to sit on the running state."""
-    upward = read_sweep(folder / f"drift_code{code}_up.txt", UPWARD)
-    downward = read_sweep(folder / f"drift_code{code}_down.txt", DOWNWARD)
-    if abs(upward[0] - downward[0]) > RESTART_TOLERANCE:
-        raise BenchError(f"code {code}: the two sweeps start at {START} C on {upward[0]:.6f} V and {downward[0]:.6f} V, "
-                         "so they found two different states")
-    temperatures = np.concatenate([DOWNWARD[::-1], UPWARD[1:]])
-    values = np.concatenate([downward[::-1], upward[1:]])
+def check_code(code, values):
+    """Every point on the running state, and no jump between neighbouring temperatures."""
     low, high = RUNNING
-    for temperature, value in zip(temperatures, values):
+    for temperature, value in zip(SWEEP_TEMPERATURES, values):
         if not low <= value <= high:
             raise BenchError(f"code {code} at {temperature:g} C: vref is {value:.4f} V, off the running state "
                              f"({low} to {high} V)")
     jumps = np.abs(np.diff(values))
     if jumps.max() > STEP_TOLERANCE:
         where = int(np.argmax(jumps))
-        raise BenchError(f"code {code}: vref jumps {jumps[where] * 1e3:.2f} mV between {temperatures[where]:g} and "
-                         f"{temperatures[where + 1]:g} C, so the sweep changed state")
-    reference = pick(temperatures, values, [REFERENCE_TEMPERATURE])[0]
-    return reference, pick(temperatures, values, TEMPERATURES)
+        raise BenchError(f"code {code}: vref jumps {jumps[where] * 1e3:.2f} mV between {SWEEP_TEMPERATURES[where]:g} and "
+                         f"{SWEEP_TEMPERATURES[where + 1]:g} C, so the points lie on two states")
+
+
+def check_anchors(anchors, table):
+    """The sweep's points at the anchor code and temperatures are the settled ends of the transients."""
+    for temperature, nodes in anchors.items():
+        swept = table[ANCHOR_CODE][list(SWEEP_TEMPERATURES).index(temperature)]
+        if abs(swept - nodes["vref"]) > ANCHOR_TOLERANCE:
+            raise BenchError(f"at {temperature} C and code {ANCHOR_CODE} the operating point gives {swept:.6f} V and the "
+                             f"wake-up transient {nodes['vref']:.6f} V, so they are not one state")
+
+
+def drift_table(folder, anchors, codes):
+    """{code: (vref at 27 C, vref at TEMPERATURES, box drift)} from a finished sweep."""
+    points = read_points(folder / "sweep.log", codes)
+    for code in codes:
+        check_code(code, points[code])
+    if ANCHOR_CODE in codes:
+        check_anchors(anchors, points)
+    table = {}
+    for code in codes:
+        values = dict(zip(SWEEP_TEMPERATURES, points[code]))
+        reference = values[REFERENCE_TEMPERATURE]
+        box = np.array([values[t] for t in TEMPERATURES])
+        table[code] = (reference, box, box_drift_ppm(TEMPERATURES, box, reference))
+    return table
 
 
 def best_code(drifts):
     """The code of least drift; of equal ones, the lowest code."""
     return min(drifts, key=lambda code: (drifts[code], code))
-
-
-def sweep_table(folder, codes):
-    table = {}
-    for code in codes:
-        reference, values = read_code(folder, code)
-        table[code] = (reference, values, box_drift_ppm(TEMPERATURES, values, reference))
-    return table
 
 
 def write_table(path, table):
@@ -240,14 +337,22 @@ def write_table(path, table):
             writer.writerow([code, f"{reference:.9f}", f"{drift:.4f}", *(f"{value:.9f}" for value in values)])
 
 
+def run_drift(run, codes, title):
+    """Anchor transients, then the sweep over temperature and codes, read and checked."""
+    folder = run["dir"]
+    (folder / "anchors.sp").write_text(anchor_deck(run, f"arlumo wake-up anchors, {title}"))
+    run_ngspice(folder, "anchors.sp")
+    anchors = {temperature: read_anchor(folder / anchor_file(temperature)) for temperature in ANCHORS}
+    (folder / "sweep.sp").write_text(sweep_deck(run, anchors, codes, f"arlumo drift over temperature, {title}"))
+    run_ngspice(folder, "sweep.sp")
+    table = drift_table(folder, anchors, codes)
+    write_table(folder / "drift_table.csv", table)
+    return table
+
+
 def main():
     try:
-        run = settings()
-        folder = run["dir"]
-        (folder / "drift.sp").write_text(drift_deck(run, CODES, f"arlumo drift over temperature, {len(CODES)} codes"))
-        run_ngspice(folder, "drift.sp")
-        table = sweep_table(folder, CODES)
-        write_table(folder / "drift_table.csv", table)
+        table = run_drift(settings(), CODES, f"{len(CODES)} codes")
     except BenchError as error:
         print(f"benches.drift: {error}", file=sys.stderr)
         return 1

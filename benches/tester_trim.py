@@ -6,14 +6,14 @@ import numpy as np
 
 from arlumo.measure import MeasureError, read_wrdata, time_average
 from arlumo.trim import MIDDLE_CODE
-from benches.drift import (RUNNING, BenchError, circuit, drift_deck, fingerprint_commands, read_fingerprint, run_ngspice,
-                           settings, sweep_table, write_table, ROOT)
+from benches.drift import (ANCHOR_CODE, RUNNING, BenchError, circuit, fingerprint_commands, read_fingerprint, run_drift,
+                           run_ngspice, settings, ROOT)
 
 # Test-pin nodes in the order the tester reads them, with their mux selection
 SELECTIONS = [("ve1", 1), ("ve2", 2), ("p2mon", 3), ("vref", 4), ("vref_swapped", 5), ("r1_top", 6)]
 POWER_UP = 2e-6  # pd falls here
 FIRST_WINDOW = 20e-6  # wake-up is over by then
-WINDOW = 100e-6  # each node is held this long
+WINDOW = 40e-6  # each node is held this long, mux delay included
 AVERAGED = 0.25  # share of each window, at its end, that is averaged
 SETTLED = 50e-6  # largest change between the two halves of an averaged span (V)
 EDGE = 10e-9
@@ -84,6 +84,21 @@ def choose_code(folder, readings):
     return int(found[0])
 
 
+def check_same_sample(folder, tags):
+    """Every deck of the run lists the same device parameters, so the mismatch sample never changed."""
+    first = read_fingerprint(folder, tags[0])
+    for tag in tags[1:]:
+        other = read_fingerprint(folder, tag)
+        if len(first) != len(other):
+            raise BenchError(f"the fingerprints {tags[0]} and {tag} list {len(first)} and {len(other)} device parameters, "
+                             "so the decks hold different circuits")
+        differences = sum(one != two for one, two in zip(first, other))
+        if differences:
+            raise BenchError(f"{differences} of {len(first)} device parameters differ between the fingerprints "
+                             f"{tags[0]} and {tag}, so the mismatch sample changed")
+    return len(first)
+
+
 def main():
     try:
         run = settings()
@@ -93,19 +108,10 @@ def main():
         readings = read_readings(folder)
         code = choose_code(folder, readings)
 
-        (folder / "drift.sp").write_text(drift_deck(run, [code], f"arlumo drift with trim code {code}", fingerprint="drift"))
-        run_ngspice(folder, "drift.sp")
-        table = sweep_table(folder, [code])
-        write_table(folder / "drift_table.csv", table)
-
-        # The sample's draw must be the same in both decks, reset included.
-        before, after = read_fingerprint(folder, "readings"), read_fingerprint(folder, f"drift_code{code}")
-        if len(before) != len(after):
-            raise BenchError(f"the decks list {len(before)} and {len(after)} device parameters, so they hold different circuits")
-        differences = sum(first != second for first, second in zip(before, after))
-        if differences:
-            raise BenchError(f"{differences} of {len(before)} device parameters differ between the readings and the "
-                             "drift deck, so the mismatch sample changed")
+        # The middle code is swept too, because its points are checked against the wake-up transients.
+        codes = sorted({code, ANCHOR_CODE})
+        table = run_drift(run, codes, f"trim code {code}")
+        compared = check_same_sample(folder, ["readings", "anchor_first", "anchor_last", "sweep_first", "sweep_last"])
     except BenchError as error:
         print(f"benches.tester_trim: {error}", file=sys.stderr)
         return 1
@@ -113,8 +119,7 @@ def main():
     print(f"drift_ppm = {table[code][2]:.4f}")
     print(f"vref_27c_v = {table[code][0]:.6f}")
     print(f"delta_vbe_mv = {(readings['ve1'] - readings['ve2']) * 1e3:.4f}")
-    print(f"mismatch_check = {differences}")
-    print(f"mismatch_values = {len(before)}")
+    print(f"mismatch_values = {compared}")
     return 0
 
 

@@ -298,6 +298,53 @@ def test_margin_of_ngspice_two_pole_loop(tmp_path):
     assert figure(done.stdout, "pm_deg") == pytest.approx(expected, abs=0.5)
 
 
+def sloped_loop(margin):
+    """|T| falls a decade a decade through 1 at 1 kHz while the phase falls linearly to 180 - margin there."""
+    return shaped_loop(3 - DECADES, -(180 - margin) * DECADES / 3)
+
+
+@pytest.mark.parametrize("prefixes, margins", [
+    (["ptat", "ctat"], [62.0, 48.0]),
+    (["ctat", "ptat"], [48.0, 62.0]),
+])
+def test_margin_prints_one_figure_a_prefix_in_order(tmp_path, prefixes, margins):
+    write_loop(tmp_path, sloped_loop(62.0), "ptat")
+    write_loop(tmp_path, sloped_loop(48.0), "ctat")
+    done = run_measure(tmp_path, "margin", *prefixes)
+    assert done.returncode == 0, done.stderr
+    found = [float(value) for value in re.findall(r"(?m)^pm_deg = (\S+)$", done.stdout)]
+    assert found == pytest.approx(margins, abs=0.01)
+
+
+@pytest.mark.parametrize("remove", ["ctat_voltage.txt", "ctat_current.txt"])
+def test_margin_refuses_missing_second_prefix(tmp_path, remove):
+    write_loop(tmp_path, sloped_loop(62.0), "ptat")
+    write_loop(tmp_path, sloped_loop(48.0), "ctat")
+    (tmp_path / remove).unlink()
+    done = run_measure(tmp_path, "margin", "ptat", "ctat")
+    assert done.returncode != 0
+    assert f"{remove} is missing" in done.stderr
+    assert "=" not in done.stdout
+
+
+def test_margin_refuses_garbled_second_prefix(tmp_path):
+    write_loop(tmp_path, sloped_loop(62.0), "ptat")
+    write_loop(tmp_path, sloped_loop(48.0), "ctat")
+    lines = (tmp_path / "ctat_current.txt").read_text().splitlines()
+    lines[50] = "garbled"
+    (tmp_path / "ctat_current.txt").write_text("\n".join(lines) + "\n")
+    done = run_measure(tmp_path, "margin", "ptat", "ctat")
+    assert done.returncode != 0
+    assert "not a row of numbers" in done.stderr
+    assert "=" not in done.stdout
+
+
+def test_margin_needs_a_prefix(tmp_path):
+    done = run_measure(tmp_path, "margin")
+    assert done.returncode != 0
+    assert "=" not in done.stdout
+
+
 def test_margin_refuses_no_loop_gain(tmp_path):
     parameters, loop = amplifier_network()
     write_loop(tmp_path, loop / 5000)
@@ -391,23 +438,36 @@ def test_box_drift_refuses_bad_input(temperatures, values, reference):
 
 # DRIFT TABLE OF THE COMMAND BENCHES
 
-def write_sweeps(folder, code, vref_of_temperature, restart_step=0.0):
-    write_transient(folder / f"drift_code{code}_27.txt", [27.0], [vref_of_temperature(27.0)])
-    write_transient(folder / f"drift_code{code}_up.txt", drift.UPWARD, [vref_of_temperature(t) for t in drift.UPWARD])
-    write_transient(folder / f"drift_code{code}_down.txt", drift.DOWNWARD,
-                    [vref_of_temperature(t) + restart_step * (t == 25) for t in drift.DOWNWARD])
+def write_sweep_log(folder, codes, vref, skip=None, repeat=None):
+    """A sweep log as ngspice prints it, with vref(temperature, code) at every point."""
+    lines = ["Circuit: arlumo drift over temperature", "Note: Simulation executed from .control section"]
+    for temperature in drift.SWEEP_TEMPERATURES:
+        for code in codes:
+            if (temperature, code) == skip:
+                continue
+            lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", f"point {temperature} {code}",
+                      f"value = {vref(temperature, code):.10e}"]
+            if (temperature, code) == repeat:
+                lines += lines[-2:]
+    (folder / "sweep.log").write_text("\n".join(lines) + "\n")
 
 
-def bowed(temperature):
-    return 0.8 - 1e-7 * (temperature - 40) ** 2
+def bowed(temperature, code=8):
+    return 0.8 - 1e-7 * (temperature - 40) ** 2 - 2.4e-3 * (code - 8)
+
+
+def anchors_of(vref):
+    return {temperature: {"vref": vref(temperature, drift.ANCHOR_CODE)} for temperature in drift.ANCHORS}
 
 
 def test_drift_table_known_answer(tmp_path):
-    write_sweeps(tmp_path, 3, bowed)
-    reference, values, ppm = drift.sweep_table(tmp_path, [3])[3]
-    assert reference == pytest.approx(bowed(27))
+    write_sweep_log(tmp_path, [3, 8], bowed)
+    table = drift.drift_table(tmp_path, anchors_of(bowed), [3, 8])
+    reference, values, ppm = table[3]
+    assert reference == pytest.approx(bowed(27, 3))
     assert len(values) == 34
-    assert ppm == pytest.approx((bowed(40) - bowed(125)) / (bowed(27) * 165) * 1e6, rel=1e-6)
+    assert ppm == pytest.approx((bowed(40, 3) - bowed(125, 3)) / (bowed(27, 3) * 165) * 1e6, rel=1e-6)
+    assert ppm == pytest.approx(5.3927, abs=1e-3)
 
 
 def test_best_code_in_either_order():
@@ -418,22 +478,95 @@ def test_best_code_in_either_order():
 
 
 def test_drift_table_refuses_zero_current_state(tmp_path):
-    write_sweeps(tmp_path, 0, lambda t: 0.0 if t < -20 else bowed(t))
+    write_sweep_log(tmp_path, [0], lambda t, c: 1e-8 if t == 125 else bowed(t, c))
     with pytest.raises(drift.BenchError, match="off the running state"):
-        drift.sweep_table(tmp_path, [0])
+        drift.drift_table(tmp_path, {}, [0])
 
 
-def test_drift_table_refuses_two_states_at_restart(tmp_path):
-    write_sweeps(tmp_path, 0, bowed, restart_step=1e-3)
-    with pytest.raises(drift.BenchError, match="two different states"):
-        drift.sweep_table(tmp_path, [0])
+def test_drift_table_refuses_a_jump_between_states(tmp_path):
+    write_sweep_log(tmp_path, [0], lambda t, c: bowed(t, c) + 5e-3 * (t > 60))
+    with pytest.raises(drift.BenchError, match="jumps 4.98 mV between 60 and 65 C"):
+        drift.drift_table(tmp_path, {}, [0])
 
 
-def test_drift_table_refuses_short_or_missing_sweep(tmp_path):
-    write_sweeps(tmp_path, 0, bowed)
-    lines = (tmp_path / "drift_code0_up.txt").read_text().splitlines()
-    (tmp_path / "drift_code0_up.txt").write_text("\n".join(lines[:-2]) + "\n")
-    with pytest.raises(drift.BenchError, match="stopped early"):
-        drift.sweep_table(tmp_path, [0])
+def test_drift_table_refuses_an_anchor_on_another_state(tmp_path):
+    write_sweep_log(tmp_path, [8], bowed)
+    anchors = anchors_of(bowed)
+    anchors[125]["vref"] += 2e-3
+    with pytest.raises(drift.BenchError, match="not one state"):
+        drift.drift_table(tmp_path, anchors, [8])
+
+
+def test_drift_table_refuses_short_mixed_or_missing_log(tmp_path):
+    write_sweep_log(tmp_path, [0], bowed, skip=(125, 0))
+    with pytest.raises(drift.BenchError, match="no point at 125 C"):
+        drift.drift_table(tmp_path, {}, [0])
+    write_sweep_log(tmp_path, [0], bowed, repeat=(30, 0))
+    with pytest.raises(drift.BenchError, match="appears twice"):
+        drift.drift_table(tmp_path, {}, [0])
+    (tmp_path / "sweep.log").write_text("point 27 0\nvalue = 8.0e-01x\n")
+    with pytest.raises(drift.BenchError, match="not a point|no readable value"):
+        drift.drift_table(tmp_path, {}, [0])
+    (tmp_path / "sweep.log").write_text("point 27 0\nError: no such vector v(vref)\n")
+    with pytest.raises(drift.BenchError, match="no readable value"):
+        drift.drift_table(tmp_path, {}, [0])
+    (tmp_path / "sweep.log").unlink()
     with pytest.raises(drift.BenchError, match="missing"):
-        drift.sweep_table(tmp_path, [1])
+        drift.drift_table(tmp_path, {}, [0])
+
+
+# ANCHORS AND NODESETS OF THE DRIFT BENCH
+
+def write_raw(path, names, rows):
+    lines = ["Title: anchor", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names) + 1}",
+             f"No. Points: {len(rows)}", "Variables:", "\t0\ttime\ttime"]
+    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(names, 1)]
+    lines.append("Values:")
+    for k, row in enumerate(rows):
+        lines.append(f" {k}\t{row[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+ANCHOR_NAMES = [("v(vref)", "voltage"), ("v(xdut.xmacro.vreg)", "voltage"), ("i(vvddio)", "current"),
+                ("v(vddio)", "voltage"), ("v(xdut.xmacro.xcore.xq1.x#base)", "voltage"),
+                ("v(xdut.xmacro.xcore.xstring.bar3)", "voltage"), ("v(code3)", "voltage")]
+
+
+def test_anchor_reads_last_point_of_node_voltages(tmp_path):
+    write_raw(tmp_path / "a.raw", ANCHOR_NAMES, [[29e-6, 0.7, 1.7, -2e-5, 3.3, 0.1, 0.0, 1.8],
+                                                 [30e-6, 0.8, 1.8, -3e-5, 3.3, 0.2, 1.8, 1.8]])
+    nodes = drift.read_anchor(tmp_path / "a.raw")
+    assert nodes == {"vref": 0.8, "xdut.xmacro.vreg": 1.8}
+
+
+def test_anchor_refuses_cut_or_garbled_raw(tmp_path):
+    write_raw(tmp_path / "a.raw", ANCHOR_NAMES, [[29e-6, 0.7, 1.7, -2e-5, 3.3, 0.1, 0.0, 1.8],
+                                                 [30e-6, 0.8, 1.8, -3e-5, 3.3, 0.2, 1.8, 1.8]])
+    text = (tmp_path / "a.raw").read_text()
+    (tmp_path / "cut.raw").write_text("\n".join(text.splitlines()[:-2]) + "\n")
+    with pytest.raises(drift.BenchError, match="cut"):
+        drift.read_anchor(tmp_path / "cut.raw")
+    (tmp_path / "garbled.raw").write_text(text.replace("1.800000000e+00\n", "1.8OO\n"))
+    with pytest.raises(drift.BenchError, match="not a number"):
+        drift.read_anchor(tmp_path / "garbled.raw")
+    (tmp_path / "plain.raw").write_text("0 0.8\n")
+    with pytest.raises(drift.BenchError, match="not an ascii raw file"):
+        drift.read_anchor(tmp_path / "plain.raw")
+    with pytest.raises(drift.BenchError, match="missing"):
+        drift.read_anchor(tmp_path / "none.raw")
+
+
+def nodeset_value(line, tguess):
+    expression = re.fullmatch(r"\.nodeset v\(vref\)=\{(.*)\}", line)[1]
+    return eval(expression, {"min": min, "max": max, "tguess": tguess})
+
+
+def test_nodesets_run_through_every_anchor():
+    anchors = {-40: {"vref": 0.79}, 27: {"vref": 0.80}, 125: {"vref": 0.83}}
+    line = next(line for line in drift.nodeset_lines(anchors).splitlines() if line.startswith(".nodeset v(vref)"))
+    assert nodeset_value(line, -40) == pytest.approx(0.79)
+    assert nodeset_value(line, 27) == pytest.approx(0.80)
+    assert nodeset_value(line, 125) == pytest.approx(0.83)
+    assert nodeset_value(line, 76) == pytest.approx(0.815)
+    assert nodeset_value(line, -6.5) == pytest.approx(0.795)

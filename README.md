@@ -75,7 +75,7 @@ every configuration in signoff/, then prints the pending list. Other targets:
 | Target | What it runs |
 |---|---|
 | `make bench CORNER=ss TEMP=-40 CODE=0110` | wake bench at one corner, temperature and code |
-| `make tester-trim SEED=7` | one mismatch sample through the tester's trim flow |
+| `make tester-trim SAMPLES=3` | the first mismatch samples through the tester's trim flow |
 
 ## Layout of the repository
 

@@ -17,3 +17,9 @@ Each entry is a design failure met while building the macro: what failed, its ca
 **Preset too weak and at the wrong level.** One kick of 1.1 uA took about 1.5 us to pull down the PTAT bank's gates (several picofarads), and one replica at PTAT level preset both amplifier outputs, so the CTAT output started 0.17 V low because of its leg's degeneration and the CTAT bank was not kicked at all. vref then took 4 us more after the preset. The preset now ties both banks' gates together with eight extra master units, so that a unit carries about a tenth of the kick, near its running current, and the CTAT output has a replica of its own with the degeneration scaled. Wake is now 6.8 to 8.7 us at tt from -40 to 125 C (wake bench, schematic).
 
 **vreg overshoots after a short sleep.** After a 0.05 us sleep vref overshoots to about 0.9 V as the preset ends, and the pre-regulator follows it to 2.03 V at 27 C and 2.14 V at -40 C (wake bench, tt, schematic), above the 1.98 V that the thin-oxide devices on vreg take. This is still open and stands on the pending list.
+
+## Benches
+
+**Drift sweeps lost the running state.** A DC sweep of temperature fell onto the zero-current state of the self-biased core under the simulator's compatibility mode, which the sign-off runs use. Every point went through dynamic gmin stepping, so a sweep in quarter degrees took about 5 minutes a code, and it still dropped to 0 V at code 0000 and -40 C. The drift bench now runs a wake-up transient at -40, 27 and 125 C, sets a nodeset on every node along a line through their settled values, and solves one operating point at each temperature and code. Nodesets on the trim string's taps and switch gates, taken at code 1000, fought the switches at the other codes and lost the running state at 115 to 125 C, so the string is left to the solver. Each point must lie between 0.7 and 0.9 V, with no jump over 2 mV between neighbouring temperatures, and the points at code 1000 must match the transients within 0.5 mV. The 16 codes at one corner take about 3 minutes (drift bench, tt, schematic: 3.27 ppm/C at code 1000).
+
+**Tester readings took 9 minutes a sample.** Windows of 100 us for each of the six test-pin nodes made the readings transient the longest run of the project. The mux and buffer settle within 20 us, so each window is now 40 us and the last quarter is averaged.
