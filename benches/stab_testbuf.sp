@@ -26,11 +26,21 @@ iinject 0 xdut.xmacro.xbuffer.amplifier dc 0 ac 0
 * operating point found from scratch is the zero-current state. The transient wakes the macro,
 * and its last values become the nodesets of the operating point at this corner.
 .param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
-.param running_atest=0.8 running_testbuf=2 running_stage=0.5
+.param running_atest=0.8 running_testbuf=2 running_stage=0.5 running_ctat=0.5
 .nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
 .nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.xmacro.xprereg.gate)={running_gate}
 .nodeset v(atest)={running_atest} v(xdut.xmacro.tin)={running_vref} v(xdut.xmacro.ibias_testbuf)={running_testbuf}
-.nodeset v(xdut.xmacro.xbuffer.stage)={running_stage}
+.nodeset v(xdut.xmacro.xbuffer.stage)={running_stage} v(xdut.xmacro.xcore.ctat_gate)={running_ctat}
+* The level shifters and the buffer's phase gates are latches. An operating point that starts
+* them undecided can settle the shifters in the power-down state, which drops the core to its
+* zero-current state.
+.nodeset v(xdut.xmacro.pd_hv)=0 v(xdut.xmacro.pd_hv_b)={vdd}
+.nodeset v(xdut.xmacro.bufoff_hv)=0 v(xdut.xmacro.bufoff_hv_b)={vdd}
+.nodeset v(xdut.xmacro.swap_b_hv)={sel = 5 ? 0 : vdd} v(xdut.xmacro.swap_hv)={sel = 5 ? vdd : 0}
+.nodeset v(xdut.xmacro.xbuffer.normal)={sel = 5 ? 0 : vdd} v(xdut.xmacro.xbuffer.swapped)={sel = 5 ? vdd : 0}
+* With the default limit of 100 iterations, the operating point at ss and ff falls through
+* dynamic gmin stepping into true gmin stepping, which lands in the zero-current state.
+.option itl1=1000
 .option rshunt=1e12
 
 .control
@@ -38,7 +48,7 @@ set num_threads=1
 
 * WAKE-UP
 save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.xmacro.xprereg.gate)
-+ v(atest) v(xdut.xmacro.ibias_testbuf) v(xdut.xmacro.xbuffer.stage)
++ v(atest) v(xdut.xmacro.ibias_testbuf) v(xdut.xmacro.xbuffer.stage) v(xdut.xmacro.xcore.ctat_gate)
 tran 20n 40u
 let last = length(v(vref)) - 1
 let woken_vreg = v(xdut.xmacro.vreg)[last]
@@ -49,6 +59,7 @@ let woken_gate = v(xdut.xmacro.xprereg.gate)[last]
 let woken_atest = v(atest)[last]
 let woken_testbuf = v(xdut.xmacro.ibias_testbuf)[last]
 let woken_stage = v(xdut.xmacro.xbuffer.stage)[last]
+let woken_ctat = v(xdut.xmacro.xcore.ctat_gate)[last]
 if woken_vref lt 0.75 | woken_vref gt 0.85
   echo "Error: stab_testbuf: the macro did not wake, vref is $&woken_vref V after 40 us"
 end
@@ -60,6 +71,7 @@ alterparam running_gate=$&woken_gate
 alterparam running_atest=$&woken_atest
 alterparam running_testbuf=$&woken_testbuf
 alterparam running_stage=$&woken_stage
+alterparam running_ctat=$&woken_ctat
 
 * OPEN PIN, THEN TESTER LOAD
 * An open pin is 1e15 ohm and 1 aF. The nodesets come from the loaded wake-up, which differs

@@ -35,12 +35,13 @@ xbias pbias pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.
 xtail common pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * INPUT PAIR
-* Long channels keep gm low, so a small Miller capacitor holds the 100 pF load. Each well sits
-* on the common source, which keeps body effect out of the 0.1 to 0.9 V input range.
-xinput_a drain_a gate_a common common sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xinput_b drain_b gate_b common common sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xload_a drain_a mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xload_b drain_b mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Wide and near weak inversion, so the input gm is 1.7 times the mirror's and the mirror's
+* offset counts for 0.6 of its own. The wells sit on vddio, and the body effect lifts the
+* common source by 0.4 V, which keeps the pair saturated down to 0.1 V at ff and 125 C.
+xinput_a drain_a gate_a common vddio sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xinput_b drain_b gate_b common vddio sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xload_a drain_a mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ area for matching
+xload_b drain_b mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ area for matching
 
 * INPUT AND MIRROR SWAP
 * Normal phase: tin on gate_b, the mirror diode on drain_a, the second stage on drain_b. The
@@ -56,11 +57,11 @@ xdiode_b drain_b mirror swapped vss arlumo_testbuf_switch
 xstage_a drain_a stage swapped vss arlumo_testbuf_switch
 
 * OUTPUT STAGE
-* Same current density as the mirror, so the first stage sits balanced. 60 uA slews the 100 pF
-* tester load at 0.6 V/us, so the output reaches the precharge level within the break.
+* Same current density as the mirror, so the first stage sits balanced. The tail current slews
+* the Miller capacitor at 0.24 V/us, so the output reaches the precharge level within the break.
 xdriver amplifier stage vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 as=23.2 ad=23.2 ps=160.58 pd=160.58
 xsource amplifier pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 as=23.2 ad=23.2 ps=160.58 pd=160.58
-xmiller amplifier stage sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xmiller amplifier stage sky130_fd_pr__cap_mim_m3_1 w=75 l=75 $ 11 pF against the input pair's 24 uS
 xstage_off stage off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 vprobe_amplifier amplifier atest 0
 

@@ -4,11 +4,17 @@ xp y a supply supply sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 p
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends arlumo_testmux_inverter
 
-* Long channels keep the crowbar current of the slow delay edge under a microampere.
-.subckt arlumo_testmux_slow_inverter a y supply vss
-xp y a supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-.ends arlumo_testmux_slow_inverter
+* The delay ends in a Schmitt trigger, so that the gates after it see a fast edge. A plain inverter
+* on this slow ramp left them half on for 0.5 us at ff, and their 75 uA pulled vreg down by 130 mV.
+* Long input devices hold the trigger's own current under 3 uA at the trip.
+.subckt arlumo_testmux_schmitt a y supply vss
+xp1 upper a supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, limits the ramp current
+xp2 y a upper supply sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ output pair, shorter for a sharp trip
+xp3 vss y upper supply sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback, falling threshold near 0.5 V
+xn2 y a lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ output pair, shorter for a sharp trip
+xn1 lower a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, limits the ramp current
+xn3 supply y lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ feedback, rising threshold near 1.1 V
+.ends arlumo_testmux_schmitt
 
 .subckt arlumo_testmux_nand2 a b y supply vss
 xpa y a supply supply sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -59,13 +65,13 @@ xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 p
 xp a on_b b supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends arlumo_testmux_switch
 
-* RC delay of the selection, 3.5 to 7 us at tt by edge. In that time tin settles at vpre and the
-* buffer output, slewing from the last node (p2mon at 0.1 V), settles on tin before the next node
-* joins it.
+* RC delay of the selection, 5 to 7 us at tt and up to 9 us at ss by edge. In that time tin
+* settles at vpre and the buffer output, slewing from the last node (p2mon at 0.1 V), settles on
+* tin before the next node joins it.
 .subckt arlumo_testmux_delay a y supply vss
-xresistor a filtered vss sky130_fd_pr__res_high_po w=0.35 l=2400
+xresistor a filtered vss sky130_fd_pr__res_high_po w=0.35 l=1600
 xcapacitor filtered vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xsquare filtered y supply vss arlumo_testmux_slow_inverter
+xsquare filtered y supply vss arlumo_testmux_schmitt
 .ends arlumo_testmux_delay
 
 .subckt arlumo_testmux vreg vss sel2 sel1 sel0 ve1 ve2 p2mon vref r1_top vpre tin bufoff swap_b

@@ -8,6 +8,10 @@ Each entry is a design failure met while building the macro: what failed, its ca
 
 **Loops nearly unstable.** With 0.8 pF on each amplifier output the PTAT loop had 26 deg of phase margin and the CTAT loop had none (-21 deg) in a loop-gain run with an ideal vreg. The CTAT path has about 10 dB more gain than the PTAT path, and the gain stage into each diode master adds a pole near the crossover. The dominant capacitors are now 3.2 pF (PTAT) and 7.2 pF (CTAT), which gives 54 to 59 deg at tt, ss and ff with an ideal vreg.
 
+**CTAT loop short of margin in the whole circuit.** With vreg from the pre-regulator the CTAT loop had 44.2 deg and the PTAT loop 51.3 deg at tt (stab_core, schematic). The poles at the mirror gate and at the top of each leg lie near 1 MHz, just above the crossovers of about 290 and 470 kHz. A nulling resistor now sits in series with each compensation capacitor, three unit resistors (21 kOhm) in the PTAT loop and two (14 kOhm) in the CTAT loop. The margins are 51.7 to 66.6 deg at tt, ss and ff, and the wake at tt and -40 C grows by about 0.1 us. Larger resistors gave 6 deg more but pushed that wake to 9.98 us.
+
+**Loop-gain operating point on the zero-current state.** With starting values on the supply nodes alone, the stab_core operating point at ss fell through gmin stepping into the zero-current state for one trial of the resistors. The deck caught it and printed an error. It now also starts the loop nodes (ve1, r1_top, r2_top, the mirror gates and gain nodes) from the end of a wake transient.
+
 ## Start-up
 
 **Wake took 14 us and vreg reached 2.2 V.** The amplifier preset first ran until the start-up released, so both loops stayed open until the pre-regulator took over. That hand-over waits for 2.25 x vref to pass the follower's level, so vref climbed open-loop to 0.87 V and the pre-regulator then drove vreg to 2.2 V. The preset now ends on its own delay of about 3 us after pd falls, and the loops close on the follower's rail.
@@ -17,6 +21,16 @@ Each entry is a design failure met while building the macro: what failed, its ca
 **Preset too weak and at the wrong level.** One kick of 1.1 uA took about 1.5 us to pull down the PTAT bank's gates (several picofarads), and one replica at PTAT level preset both amplifier outputs, so the CTAT output started 0.17 V low because of its leg's degeneration and the CTAT bank was not kicked at all. vref then took 4 us more after the preset. The preset now ties both banks' gates together with eight extra master units, so that a unit carries about a tenth of the kick, near its running current, and the CTAT output has a replica of its own with the degeneration scaled. Wake is now 6.8 to 8.7 us at tt from -40 to 125 C (wake bench, schematic).
 
 **vreg overshoots after a short sleep.** After a 0.05 us sleep vref overshoots to about 0.9 V as the preset ends, and the pre-regulator follows it to 2.03 V at 27 C and 2.14 V at -40 C (wake bench, tt, schematic), above the 1.98 V that the thin-oxide devices on vreg take. This is still open and stands on the pending list.
+
+## Test path
+
+**Mux gates half on after the delay.** The selection delay ended in a plain inverter on its slow RC ramp, which left the node gates after it half on for 0.5 us at ff. Their 75 uA pulled vreg down by 130 mV. The delay now ends in a Schmitt trigger with long input devices, which gives the gates a fast edge and keeps its own current under 3 uA at the trip.
+
+**Buffer offset of 14 mV.** In mismatch samples at tt the vref and swapped vref readings lay 38 to 43 mV apart. Without mismatch they agree within 1 uV, so the swap itself adds nothing. The input pair (w 2, l 4) ran in strong inversion, so the mirror's mismatch counted 2.25 times at the input, about 14 mV one sigma. The pair is now w 40, l 2 near weak inversion with its wells on vddio, the mirror is w 6, l 6 and the Miller capacitor grew to 11 pF to keep the margin. A buffer-only run of 200 samples gives 2.4 mV one sigma, and 60 samples of the whole macro give a largest spread of 11 mV. The wider pair costs a deeper dip of vref when tin joins it (23 mV at ff, back within 0.1 mV in 2.4 us), and the buffer now slews at 0.24 V/us.
+
+**testpin left out the swapped selection.** The sequence skipped the ten ordered pairs into and out of vref with swapped inputs. It now steps through all 42 ordered pairs of the seven selections, counts the pairs it saw on the sel pins, and starts every measure from an impossible value that is checked afterwards.
+
+**Buffer loop-gain point on the power-down state.** Under the simulator's compatibility mode the level shifters and the buffer's phase latch started undecided in stab_testbuf, and a change of 1 uV in a starting value could settle them in power-down. The deck now starts those latch nodes and the CTAT gate from their running levels.
 
 ## Benches
 
