@@ -6,7 +6,7 @@
 .subckt arlumo_macro vddio vddio_startup vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
 xlevel_pd pd vccd vddio vss pd_hv pd_hv_b arlumo_lshift
 xcore vreg vss vref ve1 ve2 r1_top p2mon vpre kick preset code3 code2 code1 code0 ibias_prereg ibias_testbuf arlumo_core
-xprereg vddio vss vreg vref ibias_prereg isense pd_hv pd_hv_b arlumo_prereg
+xprereg vddio vss vreg vref ibias_prereg isense pd_hv pd_hv_b preset arlumo_prereg
 xstartup vddio_startup vss vreg vref pd_hv pd_hv_b isense kick preset arlumo_startup
 xmux vreg vss sel2 sel1 sel0 ve1 ve2 p2mon vref r1_top vpre tin bufoff swap_b arlumo_testmux
 xlevel_buffer bufoff vreg vddio vss bufoff_hv bufoff_hv_b arlumo_lshift

@@ -1,4 +1,4 @@
-.subckt arlumo_prereg vddio vss vreg vref ibias isense pd_hv pd_hv_b
+.subckt arlumo_prereg vddio vss vreg vref ibias isense pd_hv pd_hv_b preset
 
 * BIAS
 * The core sinks its PTAT copy out of ibias; the master is held off in power-down.
@@ -43,7 +43,10 @@ xvreg_cap3 vreg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xvreg_cap4 vreg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * POWER-ON HOLD
-* The pass gate stays at vddio in power-down and until the core's bias current exists.
+* The pass gate stays at vddio in power-down, until the core's bias current exists, and while the
+* core's amplifiers are preset. The hold ends about 1 us after the preset, when the core's loops
+* have closed on the follower's rail. A hand-over during the preset's end lets the vref overshoot
+* through to vreg, which reached 2.1 V after a short sleep.
 xhold_pd gate pd_hv_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhold_bias gate bias_ready vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xready bias_ready ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -51,6 +54,19 @@ xready_load1 bias_ready bias_ready ready1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.4
 xready_load2 ready1 ready1 ready2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xready_load3 ready2 ready2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xready_clear bias_ready pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xready_preset bias_ready preset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ overrides the bias copy, about 1.5 uA
+xready_delay bias_ready vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, charged by the bias copy to the hold's threshold in about 1 us
+
+* CURRENT LIMIT
+* The pass current is held under about 25 times the PTAT bias, which is 1.13 times the running
+* load at -40 C and 1.6 times at 27 C. On a slow vddio ramp the core runs starved on the
+* follower and its CTAT loop winds up, so the hand-over otherwise drives vreg and vref up
+* together and vreg reached 2.4 V.
+xlimit_ref limit ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=2 as=0.203 ad=0.203 ps=1.98 pd=1.98 $ 0.35 of the bias
+xlimit_sense limit_sense gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ 1/64 of the pass device
+xlimit_diode limit_sense limit_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlimit_sink limit limit_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlimit_pull gate limit vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ overrides the amplifier's pull-down
 
 * WIRING
 cwire_gate gate vss 20f

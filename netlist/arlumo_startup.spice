@@ -72,12 +72,11 @@ xset run_b isense set_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=
 xset_enable set_mid pd_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * PRESET
-* The amplifiers are preset for about 1.5 us after pd falls, long enough for the replica to
-* charge their compensation capacitors, and then close their loops on the follower's rail. The
-* preset ends on this delay, not on release, because release waits for vref itself.
+* The amplifiers are preset for 1.4 to 2.6 us after pd falls, while the replicas charge their
+* compensation capacitors, and then close their loops on the follower's rail. The preset ends on
+* this delay, not on release, because release waits for vref itself.
 xtimer_charge timer_feed pd_hv vreg vreg sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtimer_r1 timer_feed timer_r1 vss sky130_fd_pr__res_high_po w=0.35 l=1650 $ 3 MOhm with the cap below, 3 us
-xtimer_r2 timer_r1 timer vss sky130_fd_pr__res_high_po w=0.35 l=1650
+xtimer_r1 timer_feed timer vss sky130_fd_pr__res_high_po w=0.35 l=1650 $ 1.5 MOhm with the cap below, 1.5 us
 xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 xtimer_clear timer pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpreset_pa preset_mid timer vreg vreg sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26

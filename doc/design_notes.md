@@ -20,7 +20,14 @@ Each entry is a design failure met while building the macro: what failed, its ca
 
 **Preset too weak and at the wrong level.** One kick of 1.1 uA took about 1.5 us to pull down the PTAT bank's gates (several picofarads), and one replica at PTAT level preset both amplifier outputs, so the CTAT output started 0.17 V low because of its leg's degeneration and the CTAT bank was not kicked at all. vref then took 4 us more after the preset. The preset now ties both banks' gates together with eight extra master units, so that a unit carries about a tenth of the kick, near its running current, and the CTAT output has a replica of its own with the degeneration scaled. Wake is now 6.8 to 8.7 us at tt from -40 to 125 C (wake bench, schematic).
 
-**vreg overshoots after a short sleep.** After a 0.05 us sleep vref overshoots to about 0.9 V as the preset ends, and the pre-regulator follows it to 2.03 V at 27 C and 2.14 V at -40 C (wake bench, tt, schematic), above the 1.98 V that the thin-oxide devices on vreg take. This is still open and stands on the pending list.
+**vreg overshoots after a short sleep.** After a 0.05 us sleep vref overshot to about 0.9 V as the preset ended, and the pre-regulator followed it to 2.03 V at 27 C and 2.14 V at -40 C (wake bench, tt, schematic), above the 1.98 V that the thin-oxide devices on vreg take. The pass device took over while the preset was ending. Its gate is now held at vddio through the preset and for about 1 us after it, so the loops close on the follower's rail first. The peak at tt is now 1.82 to 1.83 V over the wake bench.
+
+**vreg reached 2.38 V on a slow supply ramp.** On the 1 ms vddio ramp the follower gives only 1.39 to 1.42 V while vddio passes 2.2 to 2.4 V, and the core needs 1.52 V at -40 C. Starved, the CTAT amplifier's output winds up to 1.39 V (0.86 V when running), so at the take-over vref ran to 1.87 V and vreg rose to vddio (startup bench, ss, schematic: 2.38 V, and 2.02 V at tt). The same wind-up gave 2.39 V after a short sleep at ss and -40 C. Three attempts were made.
+- Holding the preset and the pass gate until vddio passes 2.6 V gave 2.62 V. The follower stays below the core's need up to the 3.0 V supply minimum at ss and -40 C, so no threshold helps.
+- A second input beside vref that caps the pre-regulator's target needed a level good to about 3 %, which the start-up block does not have. With an ideal 0.82 V cap the peak was 1.85 V but vreg settled at 1.68 V.
+- A limit on the pass current, kept. A 1/64 copy of the pass device is compared with 0.35 times the PTAT bias copy, which holds the pass current under about 25 times the PTAT bias (1.13 times the running load at -40 C). The peak is now 1.81 V at ss, 1.87 V at tt and 1.84 V at ff on the slow ramp, and iddio rises by 1.0 uA.
+
+**Wake 10.7 us at ss and 125 C.** The preset lasted 4.2 to 4.8 us at ss on a 3 MOhm timer. The timer resistor is now 1.5 MOhm, which ends the preset 1.4 to 2.6 us after pd falls, and the slowest window at ss and 125 C is 9.46 us.
 
 ## Test path
 
@@ -31,6 +38,8 @@ Each entry is a design failure met while building the macro: what failed, its ca
 **testpin left out the swapped selection.** The sequence skipped the ten ordered pairs into and out of vref with swapped inputs. It now steps through all 42 ordered pairs of the seven selections, counts the pairs it saw on the sel pins, and starts every measure from an impossible value that is checked afterwards.
 
 **Buffer loop-gain point on the power-down state.** Under the simulator's compatibility mode the level shifters and the buffer's phase latch started undecided in stab_testbuf, and a change of 1 uV in a starting value could settle them in power-down. The deck now starts those latch nodes and the CTAT gate from their running levels.
+
+**Trim choice worse than the middle code.** In the first five mismatch samples at tt (tester_trim, schematic) arlumo.trim moved three parts away from code 1000, and each of those drifted more than it would have at code 1000 (32.4 against 12.4 ppm/C at worst). The correction for A1's offset fits these samples, since vref rose 7.0 to 7.8 times the offset in the three samples with the largest offsets. What remains of vref after that correction is taken as a VBE error and turned into code steps, but in these samples it is not one. The row is met in all five samples. The choice from the model, which comes later, has to tell these errors apart.
 
 ## Benches
 
