@@ -45,4 +45,6 @@ Each entry is a design failure met while building the macro: what failed, its ca
 
 **Drift sweeps lost the running state.** A DC sweep of temperature fell onto the zero-current state of the self-biased core under the simulator's compatibility mode, which the sign-off runs use. Every point went through dynamic gmin stepping, so a sweep in quarter degrees took about 5 minutes a code, and it still dropped to 0 V at code 0000 and -40 C. The drift bench now runs a wake-up transient at -40, 27 and 125 C, sets a nodeset on every node along a line through their settled values, and solves one operating point at each temperature and code. Nodesets on the trim string's taps and switch gates, taken at code 1000, fought the switches at the other codes and lost the running state at 115 to 125 C, so the string is left to the solver. Each point must lie between 0.7 and 0.9 V, with no jump over 2 mV between neighbouring temperatures, and the points at code 1000 must match the transients within 0.5 mV. The 16 codes at one corner take about 3 minutes (drift bench, tt, schematic: 3.27 ppm/C at code 1000).
 
+**Small-signal benches on the zero-current state.** Once the pass current was limited, stab_prereg at ss and noise at ss and ff solved their operating point into the zero-current state (vref about 2 nV), and the decks printed errors. Nodesets on the supply nodes alone no longer held the solver within its iteration limit, and gmin stepping then found the zero-current state. The decks now also set the core's loop nodes from the end of a wake transient, the level shifters, latches and limit nodes at their running levels, and noise raises itl1 to 1000. The six runs land on the running state. At -40 C on tt or ff models (not a sign-off corner) stab_prereg, noise and stab_core still fall to the zero-current state, and nodesets on every mux node fix it.
+
 **Tester readings took 9 minutes a sample.** Windows of 100 us for each of the six test-pin nodes made the readings transient the longest run of the project. The mux and buffer settle within 20 us, so each window is now 40 us and the last quarter is averaged.
