@@ -57,6 +57,21 @@ xready_clear bias_ready pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 
 xready_preset bias_ready preset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ overrides the bias copy, about 1.5 uA
 xready_delay bias_ready vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, charged by the bias copy to the hold's threshold in about 1 us
 
+* GATE CLAMP
+* Between the hold and the detector's trip, the gate is kept down at a replica's level, where the
+* pass device carries a few times the replica's bias, below the detector's threshold. Without it the
+* amplifier slews the gate down from vddio at about 0.5 V/us once vref passes the feedback, and the
+* hand-over came 1.5 us later at ss and -40 C.
+xclamp_feed clamp_feed isense vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off once running
+xclamp_copy clamp_bias ibias clamp_feed vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about a fifth of the bias
+xclamp_diode clamp_bias clamp_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xclamp_sink clamp_low clamp_bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xclamp_top clamp_ref clamp_ref vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ a quarter of the pass device
+xclamp_level clamp_low clamp_low clamp_ref vddio sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ cancels the clamp's own threshold
+xclamp_open clamp_source isense gate vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xclamp clamp_drain clamp_low clamp_source vddio sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xclamp_enable clamp_drain bias_ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off during the hold, which it would fight
+
 * CURRENT LIMIT
 * The pass current is held under about 25 times the PTAT bias, which is 1.13 times the running
 * load at -40 C and 1.6 times at 27 C. On a slow vddio ramp the core runs starved on the

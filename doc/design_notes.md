@@ -29,6 +29,10 @@ Each entry is a design failure met while building the macro: what failed, its ca
 
 **Wake 10.7 us at ss and 125 C.** The preset lasted 4.2 to 4.8 us at ss on a 3 MOhm timer. The timer resistor is now 1.5 MOhm, which ends the preset 1.4 to 2.6 us after pd falls, and the slowest window at ss and 125 C is 9.46 us.
 
+**Wake 12.8 us at ss and -40 C.** After the preset vref reaches its value only at about 18.7 us, and the pass gate, held at vddio until then, slews down at about 0.5 V/us, so the pre-regulator takes over near 19.5 us. vref then overshoots to 0.82 V, dips to 0.789 V and needs about 3.5 us more. A follower level 100 mV higher, tried with an ideal source in a private copy, gave no gain (12.87 us), and 150 mV higher kept the follower from ever handing over. The gate is now clamped near the pass device's threshold between the hold and release, by a replica of a quarter of the pass device fed from a fifth of the bias, and the clamp's bias is switched off once the core runs. The worst window at ss and -40 C is 11.36 us, still above the 10 us of the specification, after three attempts (the preset hold, the halved timer and this clamp). The rest of the time is set in the core: the preset leaves vref at 0.43 V, which falls to 0.33 V as the preset ends, and the loops take about 3 us to settle after the step of vreg at the take-over. The row stays on the pending list with its best figure.
+
+**Clamp bias drew 1.5 uA when running.** The first clamp kept its bias copy on in the running state, 1.5 uA more at ff. isense now switches the copy off once the start-up releases.
+
 ## Test path
 
 **Mux gates half on after the delay.** The selection delay ended in a plain inverter on its slow RC ramp, which left the node gates after it half on for 0.5 us at ff. Their 75 uA pulled vreg down by 130 mV. The delay now ends in a Schmitt trigger with long input devices, which gives the gates a fast edge and keeps its own current under 3 uA at the trip.
