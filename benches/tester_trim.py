@@ -6,7 +6,7 @@ import numpy as np
 
 from arlumo.measure import MeasureError, read_wrdata, time_average
 from arlumo.trim import MIDDLE_CODE
-from benches.drift import (ANCHOR_CODE, RUNNING, BenchError, circuit, fingerprint_commands, read_fingerprint, run_drift,
+from benches.drift import (ANCHOR_CODE, RUNNING, BenchError, check_same_sample, circuit, fingerprint_commands, run_drift,
                            run_ngspice, settings, ROOT)
 
 # Test-pin nodes in the order the tester reads them, with their mux selection
@@ -84,21 +84,6 @@ def choose_code(folder, readings):
     return int(found[0])
 
 
-def check_same_sample(folder, tags):
-    """Every deck of the run lists the same device parameters, so the mismatch sample never changed."""
-    first = read_fingerprint(folder, tags[0])
-    for tag in tags[1:]:
-        other = read_fingerprint(folder, tag)
-        if len(first) != len(other):
-            raise BenchError(f"the fingerprints {tags[0]} and {tag} list {len(first)} and {len(other)} device parameters, "
-                             "so the decks hold different circuits")
-        differences = sum(one != two for one, two in zip(first, other))
-        if differences:
-            raise BenchError(f"{differences} of {len(first)} device parameters differ between the fingerprints "
-                             f"{tags[0]} and {tag}, so the mismatch sample changed")
-    return len(first)
-
-
 def main():
     try:
         run = settings()
@@ -110,8 +95,8 @@ def main():
 
         # The middle code is swept too, because its points are checked against the wake-up transients.
         codes = sorted({code, ANCHOR_CODE})
-        table = run_drift(run, codes, f"trim code {code}")
-        compared = check_same_sample(folder, ["readings", "anchor_first", "anchor_last", "sweep_first", "sweep_last"])
+        table, retried, tags = run_drift(run, codes, f"trim code {code}")
+        compared = check_same_sample(folder, ["readings", *tags])
     except BenchError as error:
         print(f"benches.tester_trim: {error}", file=sys.stderr)
         return 1
@@ -120,6 +105,7 @@ def main():
     print(f"vref_27c_v = {table[code][0]:.6f}")
     print(f"delta_vbe_mv = {(readings['ve1'] - readings['ve2']) * 1e3:.4f}")
     print(f"mismatch_values = {compared}")
+    print(f"transient_points = {retried}")
     return 0
 
 
