@@ -22,7 +22,7 @@ iinject 0 xdut.xmacro.xprereg.amplifier_out dc 0 ac 0
 * operating point found from scratch is the zero-current state. The transient wakes the macro,
 * and its last values on the supply and loop nodes become nodesets of the operating point at
 * this corner. With the supply nodes alone, the operating point at ss fell into the zero-current
-* state once the pass current was limited.
+* state.
 .param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
 .nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
 .nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.xmacro.xprereg.gate)={running_gate}
@@ -31,15 +31,14 @@ iinject 0 xdut.xmacro.xprereg.amplifier_out dc 0 ac 0
 .nodeset v(xdut.xmacro.ve1)={running_ve1} v(xdut.xmacro.r1_top)={running_r1_top}
 + v(xdut.xmacro.xcore.r2_top)={running_r2_top} v(xdut.xmacro.xcore.ctat_gate)={running_ctat_gate}
 + v(xdut.xmacro.xcore.gain_ptat)={running_gain_ptat} v(xdut.xmacro.xcore.gain_ctat)={running_gain_ctat}
-* Latches, level shifters and the current limit are set as they settle in the running state,
+* Latches and level shifters are set as they settle in the running state,
 * since undecided shifters can settle in power-down. With sel at 0 the buffer is off.
 .nodeset v(xdut.xmacro.pd_hv)=0 v(xdut.xmacro.pd_hv_b)={vdd}
 .nodeset v(xdut.xmacro.bufoff_hv)={vdd} v(xdut.xmacro.bufoff_hv_b)=0
 .nodeset v(xdut.xmacro.swap_b_hv)={vdd} v(xdut.xmacro.swap_hv)=0
 .nodeset v(xdut.xmacro.xbuffer.normal)={vdd} v(xdut.xmacro.xbuffer.swapped)=0
 .nodeset v(xdut.xmacro.xstartup.run)={vdd} v(xdut.xmacro.xstartup.run_b)=0 v(xdut.xmacro.isense)={vdd}
-.nodeset v(xdut.xmacro.xprereg.bias_ready)={vdd} v(xdut.xmacro.xprereg.limit)={vdd - 0.2}
-+ v(xdut.xmacro.xprereg.limit_sense)=0.9 v(xdut.xmacro.xprereg.up_mirror)={vdd - 1.2}
+.nodeset v(xdut.xmacro.xprereg.bias_ready)={vdd} v(xdut.xmacro.xprereg.up_mirror)={vdd - 1.2}
 * With the default limit of 100 iterations, the operating point at ss and ff falls through
 * dynamic gmin stepping into true gmin stepping, which lands in the zero-current state.
 .option itl1=1000

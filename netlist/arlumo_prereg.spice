@@ -72,17 +72,6 @@ xclamp_open clamp_source isense gate vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.
 xclamp clamp_drain clamp_low clamp_source vddio sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xclamp_enable clamp_drain bias_ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off during the hold, which it would fight
 
-* CURRENT LIMIT
-* The pass current is held under about 25 times the PTAT bias, which is 1.13 times the running
-* load at -40 C and 1.6 times at 27 C. On a slow vddio ramp the core runs starved on the
-* follower and its CTAT loop winds up, so the hand-over otherwise drives vreg and vref up
-* together and vreg reached 2.4 V.
-xlimit_ref limit ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=2 as=0.203 ad=0.203 ps=1.98 pd=1.98 $ 0.35 of the bias
-xlimit_sense limit_sense gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 as=0.3625 ad=0.3625 ps=3.08 pd=3.08 $ 1/64 of the pass device
-xlimit_diode limit_sense limit_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlimit_sink limit limit_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlimit_pull gate limit vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ overrides the amplifier's pull-down
-
 * WIRING
 cwire_gate gate vss 20f
 cwire_feedback feedback vss 10f

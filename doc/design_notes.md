@@ -22,14 +22,19 @@ Each entry is a design failure met while building the macro: what failed, its ca
 
 **vreg overshoots after a short sleep.** After a 0.05 us sleep vref overshot to about 0.9 V as the preset ended, and the pre-regulator followed it to 2.03 V at 27 C and 2.14 V at -40 C (wake bench, tt, schematic), above the 1.98 V that the thin-oxide devices on vreg take. The pass device took over while the preset was ending. Its gate is now held at vddio through the preset and for about 1 us after it, so the loops close on the follower's rail first. The peak at tt is now 1.82 to 1.83 V over the wake bench.
 
-**vreg reached 2.38 V on a slow supply ramp.** On the 1 ms vddio ramp the follower gives only 1.39 to 1.42 V while vddio passes 2.2 to 2.4 V, and the core needs 1.52 V at -40 C. Starved, the CTAT amplifier's output winds up to 1.39 V (0.86 V when running), so at the take-over vref ran to 1.87 V and vreg rose to vddio (startup bench, ss, schematic: 2.38 V, and 2.02 V at tt). The same wind-up gave 2.39 V after a short sleep at ss and -40 C. Three attempts were made.
+**vreg reaches 2.37 V on a slow supply ramp (open).** On the 1 ms vddio ramp the follower gives only 1.39 to 1.42 V while vddio passes 2.2 to 2.4 V, and the core needs 1.52 V at -40 C. Starved, the CTAT amplifier's output winds up to 1.39 V (0.86 V when running), and the PTAT amplifier's output also rises (0.92 V against 0.60 V), so at the take-over vref runs to 1.87 V and vreg rises toward vddio (startup bench, schematic: 2.37 V at ss and 2.03 V at tt). Four attempts were made, and none is in the design.
 - Holding the preset and the pass gate until vddio passes 2.6 V gave 2.62 V. The follower stays below the core's need up to the 3.0 V supply minimum at ss and -40 C, so no threshold helps.
 - A second input beside vref that caps the pre-regulator's target needed a level good to about 3 %, which the start-up block does not have. With an ideal 0.82 V cap the peak was 1.85 V but vreg settled at 1.68 V.
-- A limit on the pass current, kept. A 1/64 copy of the pass device is compared with 0.35 times the PTAT bias copy, which holds the pass current under about 25 times the PTAT bias (1.13 times the running load at -40 C). The peak is now 1.81 V at ss, 1.87 V at tt and 1.84 V at ff on the slow ramp, and iddio rises by 1.0 uA.
+- A limit on the pass current at about 25 times the PTAT bias (1.13 times the running load at -40 C) brought the peak to 1.81 V at ss and 1.87 V at tt, and it passed every corner run. The mismatch run then showed that it binds in running. In three of six samples at tt and -40 C vreg sat at 1.54 to 1.66 V and in one the start-up never released, so vref was off by several millivolts and the drift bench refused the samples. A looser limit (1.9 times the load) with larger devices was too slow to hold the peak. The limit was removed.
+- A comparator clamp on the CTAT amplifier's output with that looser limit held the peak to 1.94 V at ss, but at tt the PTAT loop's own wind-up gave 2.01 V, and the clamp, whose reference comes from the PTAT mirror, then pulled the core into the zero-current state after the take-over. It was not kept.
+
+Both loops need an anti-windup that does not depend on the PTAT mirror, or a clamp enabled only until the start-up releases. The row stays on the pending list with its figure.
+
+**Pre-regulator offset in mismatch.** In mismatch samples at tt vreg lies up to 0.11 V from 2.25 times vref, which is the error amplifier's offset times 2.25. No row is affected, since vreg stays within 1.6 to 1.98 V, and the drift bench now checks that window and the start-up's release at each anchor temperature.
 
 **Wake 10.7 us at ss and 125 C.** The preset lasted 4.2 to 4.8 us at ss on a 3 MOhm timer. The timer resistor is now 1.5 MOhm, which ends the preset 1.4 to 2.6 us after pd falls, and the slowest window at ss and 125 C is 9.46 us.
 
-**Wake 12.8 us at ss and -40 C.** After the preset vref reaches its value only at about 18.7 us, and the pass gate, held at vddio until then, slews down at about 0.5 V/us, so the pre-regulator takes over near 19.5 us. vref then overshoots to 0.82 V, dips to 0.789 V and needs about 3.5 us more. A follower level 100 mV higher, tried with an ideal source in a private copy, gave no gain (12.87 us), and 150 mV higher kept the follower from ever handing over. The gate is now clamped near the pass device's threshold between the hold and release, by a replica of a quarter of the pass device fed from a fifth of the bias, and the clamp's bias is switched off once the core runs. The worst window at ss and -40 C is 11.36 us, still above the 10 us of the specification, after three attempts (the preset hold, the halved timer and this clamp). The rest of the time is set in the core: the preset leaves vref at 0.43 V, which falls to 0.33 V as the preset ends, and the loops take about 3 us to settle after the step of vreg at the take-over. The row stays on the pending list with its best figure.
+**Wake 12.8 us at ss and -40 C.** After the preset vref reaches its value only at about 18.7 us, and the pass gate, held at vddio until then, slews down at about 0.5 V/us, so the pre-regulator takes over near 19.5 us. vref then overshoots to 0.82 V, dips to 0.789 V and needs about 3.5 us more. A follower level 100 mV higher, tried with an ideal source in a private copy, gave no gain (12.87 us), and 150 mV higher kept the follower from ever handing over. The gate is now clamped near the pass device's threshold between the hold and release, by a replica of a quarter of the pass device fed from a fifth of the bias, and the clamp's bias is switched off once the core runs. The worst window at ss and -40 C came to 11.36 us with the pass-current limit described below and is 11.45 us since that limit was removed, still above the 10 us of the specification after three attempts (the preset hold, the halved timer and this clamp). The rest of the time is set in the core: the preset leaves vref at 0.43 V, which falls to 0.33 V as the preset ends, and the loops take about 3 us to settle after the step of vreg at the take-over. The row stays on the pending list with its best figure.
 
 **Clamp bias drew 1.5 uA when running.** The first clamp kept its bias copy on in the running state, 1.5 uA more at ff. isense now switches the copy off once the start-up releases.
 
@@ -49,6 +54,6 @@ Each entry is a design failure met while building the macro: what failed, its ca
 
 **Drift sweeps lost the running state.** A DC sweep of temperature fell onto the zero-current state of the self-biased core under the simulator's compatibility mode, which the sign-off runs use. Every point went through dynamic gmin stepping, so a sweep in quarter degrees took about 5 minutes a code, and it still dropped to 0 V at code 0000 and -40 C. The drift bench now runs a wake-up transient at -40, 27 and 125 C, sets a nodeset on every node along a line through their settled values, and solves one operating point at each temperature and code. Nodesets on the trim string's taps and switch gates, taken at code 1000, fought the switches at the other codes and lost the running state at 115 to 125 C, so the string is left to the solver. Each point must lie between 0.7 and 0.9 V, with no jump over 2 mV between neighbouring temperatures, and the points at code 1000 must match the transients within 0.5 mV. The 16 codes at one corner take about 3 minutes (drift bench, tt, schematic: 3.27 ppm/C at code 1000).
 
-**Small-signal benches on the zero-current state.** Once the pass current was limited, stab_prereg at ss and noise at ss and ff solved their operating point into the zero-current state (vref about 2 nV), and the decks printed errors. Nodesets on the supply nodes alone no longer held the solver within its iteration limit, and gmin stepping then found the zero-current state. The decks now also set the core's loop nodes from the end of a wake transient, the level shifters, latches and limit nodes at their running levels, and noise raises itl1 to 1000. The six runs land on the running state. At -40 C on tt or ff models (not a sign-off corner) stab_prereg, noise and stab_core still fall to the zero-current state, and nodesets on every mux node fix it.
+**Small-signal benches on the zero-current state.** Once the pass current was limited, stab_prereg at ss and noise at ss and ff solved their operating point into the zero-current state (vref about 2 nV), and the decks printed errors. Nodesets on the supply nodes alone no longer held the solver within its iteration limit, and gmin stepping then found the zero-current state. The decks now also set the core's loop nodes from the end of a wake transient, the level shifters and latches at their running levels, and noise raises itl1 to 1000. The six runs land on the running state. At -40 C on tt or ff models (not a sign-off corner) stab_prereg, noise and stab_core still fall to the zero-current state, and nodesets on every mux node fix it.
 
 **Tester readings took 9 minutes a sample.** Windows of 100 us for each of the six test-pin nodes made the readings transient the longest run of the project. The mux and buffer settle within 20 us, so each window is now 40 us and the last quarter is averaged.
