@@ -52,10 +52,40 @@ outputs pd, code and sel as its ports.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic, through `signoff run signoff/arlumo.toml` in .ci/run (tt, ss and ff, see the corner table below). No block is drawn yet, so the two rows that the specification holds on the extracted core are judged on its schematic for now.
 
-Every figure above comes from the schematic (no block is drawn yet). Rows that are not met or
-not built yet are listed in signoff/pending, which `make test` prints.
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| vref_typical (V) | 0.796 to 0.804 | 0.79994 | | | met |
+| vref_corners (V) | 0.784 to 0.816 | 0.79994 | 0.80116 | 0.79909 | met |
+| drift_best_code (ppm/C) | at most 30 | 3.27 | 1.51 | 4.59 | met on the schematic core |
+| drift_trimmed (ppm/C, 20 samples) | at most 60 | 5.5 to 53.7 | | | met |
+| wake_time (us, -40 and 125 C) | at most 10 | 8.27 | 11.08 | 6.17 | missed at ss and -40 C, pending |
+| supply_current (uA) | at most 40 | 32.6 | | | met |
+| powerdown_current (nA) | at most 300 | | | 11.1 | met |
+| line_regulation (mV) | at most 1 | 0.001 | 0.003 | 0.004 | met |
+| testpin_shift (mV) | at most 0.5 | 0.0004 | 0.0011 | 0.0035 | met |
+| stability_core (deg) | at least 45 | 57.7 | 62.4 | 51.7 | met |
+| stability_prereg (deg) | at least 45 | 60.7 | 63.2 | 59.6 | met |
+| stability_testbuf (deg) | at least 45 | 66.3 | 71.8 | 60.3 | met |
+| startup_reference (V) | 0.784 to 0.816 | 0.79994 | 0.80116 | 0.79909 | met |
+| startup_idle_current (nA) | at most 20 | 0.05 | 0.04 | 0.44 | met |
+| drift_typical_stretch (ppm/C) | at most 15 | 3.27 | | | met (stretch) |
+| noise_stretch (uVrms) | at most 100 | 448 | 412 | 480 | missed (stretch) |
+| vreg_peak_wake (V, project row) | at most 1.98 | 1.81 | 2.03 | 1.81 | missed at ss, pending |
+| vreg_peak_startup (V, project row) | at most 1.98 | 2.01 | 2.37 | 1.88 | missed at tt and ss, pending |
+| vccd_absent_current (nA, project row) | at most 300 | 0.33 | 0.24 | 10.4 | met |
+| model_agreement, logic and flow rows | | | | | not built yet, pending |
+
+| Corner | Process | vddio | vccd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 1.8 V | 27 C | typical |
+| ss | ss | 3.0 V | 1.62 V | -40 C | high |
+| ff | ff | 3.6 V | 1.98 V | 125 C | low |
+
+The wake_time row runs at both temperature ends at every corner, and its column shows the worst of the two. Every other row runs at the corner's own temperature.
+
+Rows that are not met or not built yet are listed in signoff/pending, which `make test` prints.
 
 ## Use
 

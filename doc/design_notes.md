@@ -20,21 +20,21 @@ Each entry is a design failure met while building the macro: what failed, its ca
 
 **Preset too weak and at the wrong level.** One kick of 1.1 uA took about 1.5 us to pull down the PTAT bank's gates (several picofarads), and one replica at PTAT level preset both amplifier outputs, so the CTAT output started 0.17 V low because of its leg's degeneration and the CTAT bank was not kicked at all. vref then took 4 us more after the preset. The preset now ties both banks' gates together with eight extra master units, so that a unit carries about a tenth of the kick, near its running current, and the CTAT output has a replica of its own with the degeneration scaled. Wake is now 6.8 to 8.7 us at tt from -40 to 125 C (wake bench, schematic).
 
-**vreg overshoots after a short sleep.** After a 0.05 us sleep vref overshot to about 0.9 V as the preset ended, and the pre-regulator followed it to 2.03 V at 27 C and 2.14 V at -40 C (wake bench, tt, schematic), above the 1.98 V that the thin-oxide devices on vreg take. The pass device took over while the preset was ending. Its gate is now held at vddio through the preset and for about 1 us after it, so the loops close on the follower's rail first. The peak at tt is now 1.82 to 1.83 V over the wake bench.
+**vreg overshoots after a short sleep.** After a 0.05 us sleep vref overshot to about 0.9 V as the preset ended, and the pre-regulator followed it to 2.03 V at 27 C and 2.14 V at -40 C (wake bench, tt, schematic), above the 1.98 V that the thin-oxide devices on vreg take. The pass device took over while the preset was ending. Its gate is now held at vddio through the preset and for about 1 us after it, so the loops close on the follower's rail first. The peak at tt is now 1.80 to 1.81 V over the wake bench. At ss and -40 C the wind-up described below still gives 2.03 V.
 
-**vreg reaches 2.37 V on a slow supply ramp (open).** On the 1 ms vddio ramp the follower gives only 1.39 to 1.42 V while vddio passes 2.2 to 2.4 V, and the core needs 1.52 V at -40 C. Starved, the CTAT amplifier's output winds up to 1.39 V (0.86 V when running), and the PTAT amplifier's output also rises (0.92 V against 0.60 V), so at the take-over vref runs to 1.87 V and vreg rises toward vddio (startup bench, schematic: 2.37 V at ss and 2.03 V at tt). Four attempts were made, and none is in the design.
+**vreg reaches 2.37 V on a slow supply ramp (open).** On the 1 ms vddio ramp the follower gives only 1.39 to 1.42 V while vddio passes 2.2 to 2.4 V, and the core needs 1.52 V at -40 C. Starved, the CTAT amplifier's output winds up to 1.39 V (0.86 V when running), and the PTAT amplifier's output also rises (0.92 V against 0.60 V), so at the take-over vref runs to 1.87 V and vreg rises toward vddio (startup bench, schematic: 2.37 V at ss and 2.01 V at tt). Four attempts were made, and none is in the design.
 - Holding the preset and the pass gate until vddio passes 2.6 V gave 2.62 V. The follower stays below the core's need up to the 3.0 V supply minimum at ss and -40 C, so no threshold helps.
 - A second input beside vref that caps the pre-regulator's target needed a level good to about 3 %, which the start-up block does not have. With an ideal 0.82 V cap the peak was 1.85 V but vreg settled at 1.68 V.
 - A limit on the pass current at about 25 times the PTAT bias (1.13 times the running load at -40 C) brought the peak to 1.81 V at ss and 1.87 V at tt, and it passed every corner run. The mismatch run then showed that it binds in running. In three of six samples at tt and -40 C vreg sat at 1.54 to 1.66 V and in one the start-up never released, so vref was off by several millivolts and the drift bench refused the samples. A looser limit (1.9 times the load) with larger devices was too slow to hold the peak. The limit was removed.
 - A comparator clamp on the CTAT amplifier's output with that looser limit held the peak to 1.94 V at ss, but at tt the PTAT loop's own wind-up gave 2.01 V, and the clamp, whose reference comes from the PTAT mirror, then pulled the core into the zero-current state after the take-over. It was not kept.
 
-Both loops need an anti-windup that does not depend on the PTAT mirror, or a clamp enabled only until the start-up releases. The row stays on the pending list with its figure.
+Without the limit the peak after a 0.05 us sleep at ss and -40 C is 2.03 V again (wake bench). Both loops need an anti-windup that does not depend on the PTAT mirror, or a clamp enabled only until the start-up releases. Both vreg rows stay on the pending list with their figures.
 
 **Pre-regulator offset in mismatch.** In mismatch samples at tt vreg lies up to 0.11 V from 2.25 times vref, which is the error amplifier's offset times 2.25. No row is affected, since vreg stays within 1.6 to 1.98 V, and the drift bench now checks that window and the start-up's release at each anchor temperature.
 
 **Wake 10.7 us at ss and 125 C.** The preset lasted 4.2 to 4.8 us at ss on a 3 MOhm timer. The timer resistor is now 1.5 MOhm, which ends the preset 1.4 to 2.6 us after pd falls, and the slowest window at ss and 125 C is 9.46 us.
 
-**Wake 12.8 us at ss and -40 C.** After the preset vref reaches its value only at about 18.7 us, and the pass gate, held at vddio until then, slews down at about 0.5 V/us, so the pre-regulator takes over near 19.5 us. vref then overshoots to 0.82 V, dips to 0.789 V and needs about 3.5 us more. A follower level 100 mV higher, tried with an ideal source in a private copy, gave no gain (12.87 us), and 150 mV higher kept the follower from ever handing over. The gate is now clamped near the pass device's threshold between the hold and release, by a replica of a quarter of the pass device fed from a fifth of the bias, and the clamp's bias is switched off once the core runs. The worst window at ss and -40 C came to 11.36 us with the pass-current limit described below and is 11.45 us since that limit was removed, still above the 10 us of the specification after three attempts (the preset hold, the halved timer and this clamp). The rest of the time is set in the core: the preset leaves vref at 0.43 V, which falls to 0.33 V as the preset ends, and the loops take about 3 us to settle after the step of vreg at the take-over. The row stays on the pending list with its best figure.
+**Wake 12.8 us at ss and -40 C.** After the preset vref reaches its value only at about 18.7 us, and the pass gate, held at vddio until then, slews down at about 0.5 V/us, so the pre-regulator takes over near 19.5 us. vref then overshoots to 0.82 V, dips to 0.789 V and needs about 3.5 us more. A follower level 100 mV higher, tried with an ideal source in a private copy, gave no gain (12.87 us), and 150 mV higher kept the follower from ever handing over. The gate is now clamped near the pass device's threshold between the hold and release, by a replica of a quarter of the pass device fed from a fifth of the bias, and the clamp's bias is switched off once the core runs. The worst window at ss and -40 C came to 11.36 us with the pass-current limit described below and is 11.08 us since that limit was removed (CI run of the sign-off), still above the 10 us of the specification after three attempts (the preset hold, the halved timer and this clamp). The rest of the time is set in the core: the preset leaves vref at 0.43 V, which falls to 0.33 V as the preset ends, and the loops take about 3 us to settle after the step of vreg at the take-over. The row stays on the pending list with its best figure.
 
 **Clamp bias drew 1.5 uA when running.** The first clamp kept its bias copy on in the running state, 1.5 uA more at ff. isense now switches the copy off once the start-up releases.
 
