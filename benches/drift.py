@@ -39,8 +39,6 @@ ANCHOR_TOLERANCE = 0.5e-3
 VREG = "xdut.xmacro.vreg"
 ISENSE = "xdut.xmacro.isense"
 VREG_RANGE = (1.6, 1.98)
-# A point taken from a transient moves less than this in its last microsecond.
-SETTLE_TOLERANCE = 20e-6
 # Sources and logic nodes, which carry no nodeset
 DRIVEN = re.compile(r"^(vddio|vccd|word|pd|pd_in|code\d(_in)?|sel\d(_in)?)$")
 # The string's taps and switch gates follow the code, so a nodeset taken at the middle code would
@@ -240,21 +238,6 @@ def sweep_deck(run, anchors, codes, title):
     return "\n".join(lines)
 
 
-def retry_deck(run, points, title):
-    """A wake-up transient at each point whose operating point left the running state."""
-    vccd = run["vccd"]
-    pd_source = f"vpd pd_in 0 pwl(0 {vccd:g} {WAKE:.9g} {vccd:g} {WAKE + 2e-9:.9g} 0)"
-    lines = [title, circuit(run), word_logic(run, pd_source), ".control", "set num_threads=1",
-             *fingerprint_commands("retry_first")]
-    for temperature, code in points:
-        lines += ["", f"* {temperature:g} C, CODE {code}", f"option temp={temperature:g}", f"alter vword dc={code}",
-                  "destroy all", f"tran 0.1u {SETTLED_AT:.9g} {SETTLED_AT - KEPT:.9g} 100n",
-                  "let value = v(vref)[length(v(vref)) - 1]", "let change = abs(value - v(vref)[0])",
-                  f'echo "point {temperature:g} {code}"', "print value", "print change"]
-    lines += ["", *fingerprint_commands("retry_last"), ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def run_ngspice(folder, deck):
     ngspice = shutil.which("ngspice")
     if not ngspice:
@@ -272,14 +255,14 @@ def run_ngspice(folder, deck):
 # RESULTS
 
 POINT = re.compile(r"^point (\S+) (\S+)$")
-VALUE = re.compile(r"^(?P<name>value|change) = (?P<number>\S+)$")
+VALUE = re.compile(r"^value = (\S+)$")
 
 
-def parse_points(path, with_change=False):
-    """{(temperature, code): vref} from a log in which every point is a marker line followed by its value,
-    and by its change over the last microsecond where the point comes from a transient."""
+def read_points(path, codes):
+    """{code: vref at each of SWEEP_TEMPERATURES} from the sweep's log, where every point is a marker line
+    followed by its value."""
     if not path.is_file():
-        raise BenchError(f"{path} is missing, so its run did not happen")
+        raise BenchError(f"{path} is missing, so the sweep did not run")
     lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
     found = {}
     for number, line in enumerate(lines):
@@ -287,52 +270,26 @@ def parse_points(path, with_change=False):
         if not marker:
             continue
         where = f"the point at {marker[1]} C, code {marker[2]}"
-        following = [VALUE.match(text) for text in lines[number + 1:number + 3]]
+        following = VALUE.match(lines[number + 1]) if number + 1 < len(lines) else None
         try:
             key = (float(marker[1]), int(marker[2]))
-            value = float(following[0]["number"]) if following and following[0] else None
-            change = float(following[1]["number"]) if with_change and len(following) > 1 and following[1] else None
+            value = float(following[1]) if following else None
         except ValueError:
             raise BenchError(f"{path}, line {number + 1}: {where} has a word that is not a number") from None
         if value is None or not np.isfinite(value):
             raise BenchError(f"{path}: {where} has no readable value")
-        if with_change:
-            if following[1] is None or following[1]["name"] != "change" or change is None or not np.isfinite(change):
-                raise BenchError(f"{path}: {where} has no readable change")
-            if change > SETTLE_TOLERANCE:
-                raise BenchError(f"{path}: {where} still moves {change * 1e6:.0f} uV in its last microsecond")
         if key in found:
             raise BenchError(f"{path}: {where} appears twice, so the log is mixed")
         found[key] = value
-    return found
-
-
-def off_state(points):
-    low, high = RUNNING
-    return sorted(key for key, value in points.items() if not low <= value <= high)
-
-
-def read_points(folder, codes):
-    """{code: vref at each of SWEEP_TEMPERATURES} from the sweep's log, with the points of the retry log in
-    place of those that it holds, which must be exactly the sweep's points off the running state."""
-    found = parse_points(folder / "sweep.log")
-    expected = {(float(t), code) for t in SWEEP_TEMPERATURES for code in codes}
+    table = {}
     for code in codes:
         missing = [f"{t:g}" for t in SWEEP_TEMPERATURES if (float(t), code) not in found]
         if missing:
-            raise BenchError(f"{folder / 'sweep.log'}: code {code} has no point at {', '.join(missing[:5])} C, "
-                             "so the sweep stopped early")
-    if set(found) != expected:
-        raise BenchError(f"{folder / 'sweep.log'} holds {len(found)} points where the sweep has {len(expected)}")
-    retried = off_state(found)
-    if retried:
-        again = parse_points(folder / "retry.log", with_change=True)
-        if sorted(again) != retried:
-            raise BenchError(f"{folder / 'retry.log'} holds {len(again)} points where the sweep left {len(retried)} "
-                             "off the running state, so the logs do not belong together")
-        found.update(again)
-    table = {code: np.array([found[(float(t), code)] for t in SWEEP_TEMPERATURES]) for code in codes}
-    return table, len(retried)
+            raise BenchError(f"{path}: code {code} has no point at {', '.join(missing[:5])} C, so the sweep stopped early")
+        table[code] = np.array([found[(float(t), code)] for t in SWEEP_TEMPERATURES])
+    if len(found) != len(codes) * len(SWEEP_TEMPERATURES):
+        raise BenchError(f"{path} holds {len(found)} points where the sweep has {len(codes) * len(SWEEP_TEMPERATURES)}")
+    return table
 
 
 def check_code(code, values):
@@ -373,9 +330,8 @@ def check_anchors(anchors, table):
 
 
 def drift_table(folder, anchors, codes):
-    """{code: (vref at 27 C, vref at TEMPERATURES, box drift)} and the count of retried points, from a
-    finished sweep."""
-    points, retried = read_points(folder, codes)
+    """{code: (vref at 27 C, vref at TEMPERATURES, box drift)} from a finished sweep."""
+    points = read_points(folder / "sweep.log", codes)
     for code in codes:
         check_code(code, points[code])
     if ANCHOR_CODE in codes:
@@ -386,7 +342,10 @@ def drift_table(folder, anchors, codes):
         reference = values[REFERENCE_TEMPERATURE]
         box = np.array([values[t] for t in TEMPERATURES])
         table[code] = (reference, box, box_drift_ppm(TEMPERATURES, box, reference))
-    return table, retried
+    return table
+
+
+DRIFT_FINGERPRINTS = ["anchor_first", "anchor_last", "sweep_first", "sweep_last"]
 
 
 def check_same_sample(folder, tags):
@@ -426,29 +385,22 @@ def run_drift(run, codes, title):
     check_rail(anchors, run["vdd"])
     (folder / "sweep.sp").write_text(sweep_deck(run, anchors, codes, f"arlumo drift over temperature, {title}"))
     run_ngspice(folder, "sweep.sp")
-    tags = ["anchor_first", "anchor_last", "sweep_first", "sweep_last"]
-    retried = off_state(parse_points(folder / "sweep.log"))
-    if retried:
-        (folder / "retry.sp").write_text(retry_deck(run, retried, f"arlumo drift points by transient, {title}"))
-        run_ngspice(folder, "retry.sp")
-        tags += ["retry_first", "retry_last"]
-    table, _ = drift_table(folder, anchors, codes)
+    table = drift_table(folder, anchors, codes)
     write_table(folder / "drift_table.csv", table)
-    return table, len(retried), tags
+    return table
 
 
 def main():
     try:
         run = settings()
-        table, retried, tags = run_drift(run, CODES, f"{len(CODES)} codes")
-        check_same_sample(run["dir"], tags)
+        table = run_drift(run, CODES, f"{len(CODES)} codes")
+        check_same_sample(run["dir"], DRIFT_FINGERPRINTS)
     except BenchError as error:
         print(f"benches.drift: {error}", file=sys.stderr)
         return 1
     code = best_code({code: drift for code, (_, _, drift) in table.items()})
     print(f"best_ppm = {table[code][2]:.4f}")
     print(f"best_code = {code}")
-    print(f"transient_points = {retried}")
     return 0
 
 

@@ -17,31 +17,8 @@ ctester atest 0 100p
 * Current into the amplifier side of the probe, zero until the second AC run
 iinject 0 xdut.xmacro.xprereg.amplifier_out dc 0 ac 0
 
-* RUNNING STATE
-* The core is self-biased and the pass gate is held at vddio until the core's bias exists, so an
-* operating point found from scratch is the zero-current state. The transient wakes the macro,
-* and its last values on the supply and loop nodes become nodesets of the operating point at
-* this corner. With the supply nodes alone, the operating point at ss fell into the zero-current
-* state.
-.param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
-.nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
-.nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.xmacro.xprereg.gate)={running_gate}
-.param running_ve1=0.7 running_r1_top=0.7 running_r2_top=0.7 running_ctat_gate=0.6
-.param running_gain_ptat=0.5 running_gain_ctat=0.6
-.nodeset v(xdut.xmacro.ve1)={running_ve1} v(xdut.xmacro.r1_top)={running_r1_top}
-+ v(xdut.xmacro.xcore.r2_top)={running_r2_top} v(xdut.xmacro.xcore.ctat_gate)={running_ctat_gate}
-+ v(xdut.xmacro.xcore.gain_ptat)={running_gain_ptat} v(xdut.xmacro.xcore.gain_ctat)={running_gain_ctat}
-* Latches and level shifters are set as they settle in the running state,
-* since undecided shifters can settle in power-down. With sel at 0 the buffer is off.
-.nodeset v(xdut.xmacro.pd_hv)=0 v(xdut.xmacro.pd_hv_b)={vdd}
-.nodeset v(xdut.xmacro.bufoff_hv)={vdd} v(xdut.xmacro.bufoff_hv_b)=0
-.nodeset v(xdut.xmacro.swap_b_hv)={vdd} v(xdut.xmacro.swap_hv)=0
-.nodeset v(xdut.xmacro.xbuffer.normal)={vdd} v(xdut.xmacro.xbuffer.swapped)=0
-.nodeset v(xdut.xmacro.xstartup.run)={vdd} v(xdut.xmacro.xstartup.run_b)=0 v(xdut.xmacro.isense)={vdd}
-.nodeset v(xdut.xmacro.xprereg.bias_ready)={vdd} v(xdut.xmacro.xprereg.up_mirror)={vdd - 1.2}
-* With the default limit of 100 iterations, the operating point at ss and ff falls through
-* dynamic gmin stepping into true gmin stepping, which lands in the zero-current state.
-.option itl1=1000
+.include running.inc
+.include latches.inc
 
 .control
 set num_threads=1

@@ -6,8 +6,8 @@ import numpy as np
 
 from arlumo.measure import MeasureError, read_wrdata, time_average
 from arlumo.trim import MIDDLE_CODE
-from benches.drift import (ANCHOR_CODE, RUNNING, BenchError, check_same_sample, circuit, fingerprint_commands, run_drift,
-                           run_ngspice, settings, ROOT)
+from benches.drift import (ANCHOR_CODE, DRIFT_FINGERPRINTS, RUNNING, BenchError, check_same_sample, circuit,
+                           fingerprint_commands, run_drift, run_ngspice, settings, ROOT)
 
 # Test-pin nodes in the order the tester reads them, with their mux selection
 SELECTIONS = [("ve1", 1), ("ve2", 2), ("p2mon", 3), ("vref", 4), ("vref_swapped", 5), ("r1_top", 6)]
@@ -95,8 +95,8 @@ def main():
 
         # The middle code is swept too, because its points are checked against the wake-up transients.
         codes = sorted({code, ANCHOR_CODE})
-        table, retried, tags = run_drift(run, codes, f"trim code {code}")
-        compared = check_same_sample(folder, ["readings", *tags])
+        table = run_drift(run, codes, f"trim code {code}")
+        compared = check_same_sample(folder, ["readings", *DRIFT_FINGERPRINTS])
     except BenchError as error:
         print(f"benches.tester_trim: {error}", file=sys.stderr)
         return 1
@@ -105,7 +105,6 @@ def main():
     print(f"vref_27c_v = {table[code][0]:.6f}")
     print(f"delta_vbe_mv = {(readings['ve1'] - readings['ve2']) * 1e3:.4f}")
     print(f"mismatch_values = {compared}")
-    print(f"transient_points = {retried}")
     return 0
 
 

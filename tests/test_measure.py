@@ -462,8 +462,7 @@ def anchors_of(vref):
 
 def test_drift_table_known_answer(tmp_path):
     write_sweep_log(tmp_path, [3, 8], bowed)
-    table, retried = drift.drift_table(tmp_path, anchors_of(bowed), [3, 8])
-    assert retried == 0
+    table = drift.drift_table(tmp_path, anchors_of(bowed), [3, 8])
     reference, values, ppm = table[3]
     assert reference == pytest.approx(bowed(27, 3))
     assert len(values) == 34
@@ -478,46 +477,10 @@ def test_best_code_in_either_order():
     assert drift.best_code({5: 4.0, 6: 4.0}) == 5
 
 
-def write_retry_log(folder, points, vref, change=1e-6):
-    lines = ["Circuit: arlumo drift points by transient"]
-    for temperature, code in points:
-        lines += [f"point {temperature:g} {code}", f"value = {vref(temperature, code):.10e}", f"change = {change:.4e}"]
-    (folder / "retry.log").write_text("\n".join(lines) + "\n")
-
-
-def dropped(temperature, code):
-    return 1e-8 if (temperature, code) in {(125, 0), (-35, 8)} else bowed(temperature, code)
-
-
-def test_drift_table_takes_retried_points(tmp_path):
-    write_sweep_log(tmp_path, [0, 8], dropped)
-    write_retry_log(tmp_path, [(-35, 8), (125, 0)], bowed)
-    table, retried = drift.drift_table(tmp_path, anchors_of(bowed), [0, 8])
-    assert retried == 2
-    assert table[0][1][-1] == pytest.approx(bowed(125, 0))
-    assert table[0][2] == pytest.approx((bowed(40, 0) - bowed(125, 0)) / (bowed(27, 0) * 165) * 1e6, rel=1e-6)
-
-
 def test_drift_table_refuses_zero_current_state(tmp_path):
-    write_sweep_log(tmp_path, [0, 8], dropped)
-    write_retry_log(tmp_path, [(-35, 8), (125, 0)], dropped)
+    write_sweep_log(tmp_path, [0], lambda t, c: 1e-8 if t == 125 else bowed(t, c))
     with pytest.raises(drift.BenchError, match="code 0 at 125 C: vref is 0.0000 V, off the running state"):
-        drift.drift_table(tmp_path, {}, [0, 8])
-
-
-def test_drift_table_refuses_bad_retry(tmp_path):
-    write_sweep_log(tmp_path, [0, 8], dropped)
-    with pytest.raises(drift.BenchError, match="retry.log is missing"):
-        drift.drift_table(tmp_path, {}, [0, 8])
-    write_retry_log(tmp_path, [(125, 0)], bowed)
-    with pytest.raises(drift.BenchError, match="do not belong together"):
-        drift.drift_table(tmp_path, {}, [0, 8])
-    write_retry_log(tmp_path, [(-35, 8), (125, 0)], bowed, change=50e-6)
-    with pytest.raises(drift.BenchError, match="still moves 50 uV"):
-        drift.drift_table(tmp_path, {}, [0, 8])
-    (tmp_path / "retry.log").write_text("point -35 8\nvalue = 8.0e-01\npoint 125 0\nvalue = 8.0e-01\nchange = 1e-6\n")
-    with pytest.raises(drift.BenchError, match="no readable change"):
-        drift.drift_table(tmp_path, {}, [0, 8])
+        drift.drift_table(tmp_path, {}, [0])
 
 
 def test_drift_table_refuses_a_jump_between_states(tmp_path):

@@ -1,0 +1,8 @@
+* LATCHES AT THEIR RUNNING LEVELS
+* Undecided level shifters and latches can settle in power-down. With sel at 0 the buffer is off.
+.nodeset v(xdut.xmacro.pd_hv)=0 v(xdut.xmacro.pd_hv_b)={vdd}
+.nodeset v(xdut.xmacro.bufoff_hv)={vdd} v(xdut.xmacro.bufoff_hv_b)=0
+.nodeset v(xdut.xmacro.swap_b_hv)={vdd} v(xdut.xmacro.swap_hv)=0
+.nodeset v(xdut.xmacro.xbuffer.normal)={vdd} v(xdut.xmacro.xbuffer.swapped)=0
+.nodeset v(xdut.xmacro.xstartup.run)={vdd} v(xdut.xmacro.xstartup.run_b)=0 v(xdut.xmacro.isense)={vdd}
+.nodeset v(xdut.xmacro.xprereg.bias_ready)={vdd} v(xdut.xmacro.xprereg.up_mirror)={vdd - 1.2}

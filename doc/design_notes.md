@@ -25,12 +25,12 @@ Each entry is a design failure met while building the macro: what failed, its ca
 **vreg reaches 2.37 V on a slow supply ramp (open).** On the 1 ms vddio ramp the follower gives only 1.39 to 1.42 V while vddio passes 2.2 to 2.4 V, and the core needs 1.52 V at -40 C. Starved, the CTAT amplifier's output winds up to 1.39 V (0.86 V when running), and the PTAT amplifier's output also rises (0.92 V against 0.60 V), so at the take-over vref runs to 1.87 V and vreg rises toward vddio (startup bench, schematic: 2.37 V at ss and 2.01 V at tt). Four attempts were made, and none is in the design.
 - Holding the preset and the pass gate until vddio passes 2.6 V gave 2.62 V. The follower stays below the core's need up to the 3.0 V supply minimum at ss and -40 C, so no threshold helps.
 - A second input beside vref that caps the pre-regulator's target needed a level good to about 3 %, which the start-up block does not have. With an ideal 0.82 V cap the peak was 1.85 V but vreg settled at 1.68 V.
-- A limit on the pass current at about 25 times the PTAT bias (1.13 times the running load at -40 C) brought the peak to 1.81 V at ss and 1.87 V at tt, and it passed every corner run. The mismatch run then showed that it binds in running. In three of six samples at tt and -40 C vreg sat at 1.54 to 1.66 V and in one the start-up never released, so vref was off by several millivolts and the drift bench refused the samples. A looser limit (1.9 times the load) with larger devices was too slow to hold the peak. The limit was removed.
+- A limit on the pass current at about 25 times the PTAT bias (1.13 times the running load at -40 C) brought the peak to 1.81 V at ss and 1.87 V at tt, and it passed every corner run. The mismatch run then showed that it binds in running. In three of six samples at tt and -40 C (wake-up anchors of tester_trim, schematic) vreg sat at 1.54 to 1.66 V and in one the start-up never released, so vref was off by several millivolts and the drift bench refused the samples. A looser limit (1.9 times the load) with larger devices was too slow to hold the peak. The limit was removed.
 - A comparator clamp on the CTAT amplifier's output with that looser limit held the peak to 1.94 V at ss, but at tt the PTAT loop's own wind-up gave 2.01 V, and the clamp, whose reference comes from the PTAT mirror, then pulled the core into the zero-current state after the take-over. It was not kept.
 
 Without the limit the peak after a 0.05 us sleep at ss and -40 C is 2.03 V again (wake bench). Both loops need an anti-windup that does not depend on the PTAT mirror, or a clamp enabled only until the start-up releases. Both vreg rows stay on the pending list with their figures.
 
-**Pre-regulator offset in mismatch.** In mismatch samples at tt vreg lies up to 0.11 V from 2.25 times vref, which is the error amplifier's offset times 2.25. No row is affected, since vreg stays within 1.6 to 1.98 V, and the drift bench now checks that window and the start-up's release at each anchor temperature.
+**Pre-regulator offset in mismatch.** In mismatch samples at tt vreg lies up to 0.11 V from 2.25 times vref (wake-up anchors of tester_trim, schematic), which is the error amplifier's offset times 2.25. No row is affected, since vreg stays within 1.6 to 1.98 V, and the drift bench now checks that window and the start-up's release at each anchor temperature.
 
 **Wake 10.7 us at ss and 125 C.** The preset lasted 4.2 to 4.8 us at ss on a 3 MOhm timer. The timer resistor is now 1.5 MOhm, which ends the preset 1.4 to 2.6 us after pd falls, and the slowest window at ss and 125 C is 9.46 us.
 
@@ -42,7 +42,7 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C is 2.03 V again
 
 **Mux gates half on after the delay.** The selection delay ended in a plain inverter on its slow RC ramp, which left the node gates after it half on for 0.5 us at ff. Their 75 uA pulled vreg down by 130 mV. The delay now ends in a Schmitt trigger with long input devices, which gives the gates a fast edge and keeps its own current under 3 uA at the trip.
 
-**Buffer offset of 14 mV.** In mismatch samples at tt the vref and swapped vref readings lay 38 to 43 mV apart. Without mismatch they agree within 1 uV, so the swap itself adds nothing. The input pair (w 2, l 4) ran in strong inversion, so the mirror's mismatch counted 2.25 times at the input, about 14 mV one sigma. The pair is now w 40, l 2 near weak inversion with its wells on vddio, the mirror is w 6, l 6 and the Miller capacitor grew to 11 pF to keep the margin. A buffer-only run of 200 samples gives 2.4 mV one sigma, and 60 samples of the whole macro give a largest spread of 11 mV. The wider pair costs a deeper dip of vref when tin joins it (23 mV at ff, back within 0.1 mV in 2.4 us), and the buffer now slews at 0.24 V/us.
+**Buffer offset of 14 mV.** In mismatch samples at tt the vref and swapped vref readings lay 38 to 43 mV apart. Without mismatch they agree within 1 uV, so the swap itself adds nothing. The input pair (w 2, l 4) ran in strong inversion, so the mirror's mismatch counted 2.25 times at the input, about 14 mV one sigma. The pair is now w 40, l 2 near weak inversion with its wells on vddio, the mirror is w 6, l 6 and the Miller capacitor grew to 11 pF to keep the margin. A private buffer-only deck over 200 mismatch samples gives 2.4 mV one sigma, and a private deck of the whole macro over 60 samples gives a largest spread of 11 mV (schematic). The wider pair costs a deeper dip of vref when tin joins it (23 mV at ff, back within 0.1 mV in 2.4 us), and the buffer now slews at 0.24 V/us.
 
 **testpin left out the swapped selection.** The sequence skipped the ten ordered pairs into and out of vref with swapped inputs. It now steps through all 42 ordered pairs of the seven selections, counts the pairs it saw on the sel pins, and starts every measure from an impossible value that is checked afterwards.
 
