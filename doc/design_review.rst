@@ -108,3 +108,138 @@ reading of the plan and were worked into the first cut of the circuits.
      - tin is precharged in every break-before-make interval, which is long enough for it to
        settle.
      - testpin bench over every ordered pair of selections
+
+Review of the first circuit
+---------------------------
+
+The first circuit, every block as transistors on the schematic, was read against its benches
+and run through supply events that no bench ran yet. Findings R15 to R28 came from that reading
+and its simulations. R29 to R33 came from a second reading of the revised plan, worked by hand,
+and replace parts of R16 and R17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - ss, -40 C, first wake. The CTAT preset switch drops about 0.1 V, A2's output starts low and
+       slews its compensation capacitor for about 5 us (11.08 us). After a 0.05 us sleep the switch
+       loses against A2 and vreg reaches 2.03 V. The CTAT replica sits 0.06 to 0.1 V low when cold.
+     - Serious
+     - Both preset switches are lvt, w 10, l 0.35. The replica's level is not yet made to follow
+       VBE / R2 (open, see the pending list).
+     - wake bench (wake_time, vreg_peak_wake) at every corner and both temperature ends
+   * - R16
+     - ss, 1 ms vddio ramp. A2 winds up while the core starves on the follower, and at the
+       take-over the pre-regulator's loop turns positive: vreg reaches 2.37 V.
+     - Fatal
+     - Replaced by R30.
+     - startup bench (vreg_peak_startup)
+   * - R17
+     - Every corner. A string copy of 50 um2 matches its master to 0.5 to 0.95 % one sigma, two to
+       four times the plan, and no reading observes it.
+     - Serious
+     - Replaced by R31.
+     - tester_trim bench
+   * - R18
+     - tt, mismatch. r1_top - ve1 spans several millivolts, mostly from A1's load mirror, and
+       reaches vref times 7.5.
+     - Serious
+     - A1's load large in area at gm/Id of at least 12 /V (R29), offset at most 0.5 mV one sigma.
+     - tester_trim readings, stab_core
+   * - R19
+     - tt, .noise. 448 uVrms, 81 % of the power from A1's load mirror.
+     - Minor
+     - Larger load devices and up to 3 uA more A1 tail. The stretch row gates nothing.
+     - noise bench (noise_stretch)
+   * - R20
+     - tt, 10 ms ramp, and ss, brown-out to 2.2 V for 20 us. The start-up releases, the core then
+       falls to its zero-current state and stays there once vddio returns.
+     - Fatal
+     - A health detector on vreg re-arms the start-up whenever the core's PTAT current vanishes or
+       vreg falls below the core's need.
+     - supply bench (10 ms ramp, brown-outs) at every corner
+   * - R21
+     - vddio from 3.0 to 3.6 V in 100 ns. vreg peaks at 2.25 V at ss, and the step back sags it to
+       1.45 V.
+     - Fatal
+     - A slew boost of the pre-regulator's amplifier, triggered by the gate's error (R32).
+     - supply bench (steps both ways), stab_prereg
+   * - R22
+     - Any corner. Each wake window takes its final value from its own end, so a wake that settles
+       dead or at a wrong level after a short sleep passes.
+     - Serious
+     - Every window's final value is held to the first wake's within 1 mV, and the windows come
+       from one place.
+     - wake bench
+   * - R23
+     - tt, vccd lost while the reference runs. pd_hv stays low, 32.6 uA flow and vref moves.
+     - Serious
+     - A thick-oxide detector of vccd on vddio forces the shifters to their safe state.
+     - supply bench, vccd-loss case
+   * - R24
+     - Zero-volt probe sources sit inside the core, the pre-regulator and the test buffer. LVS
+       refuses them.
+     - Serious
+     - The loop-gain benches break their loops outside the cells.
+     - stab_core, stab_prereg, stab_testbuf
+   * - R25
+     - tt, one mismatch sample. The drift point at 115 C lands in the zero-current state and the
+       sample is refused.
+     - Serious
+     - Drift points that cannot leave the running state.
+     - drift bench, tester_trim
+   * - R26
+     - ss, no mismatch. arlumo.trim picks 1001 (9.7 ppm/C) where 1000 gives 1.5 ppm/C, and in
+       mismatch samples it moves parts to a worse code.
+     - Serious
+     - The code comes from the model's sensitivities at the corner (open, with the model).
+     - tester_trim at every corner, arlumo.trim tests, model_agreement
+   * - R27
+     - Every corner. Two PTAT units feed the test buffer's sink while the buffer is off.
+     - Minor
+     - The copy is switched off with the buffer.
+     - wake bench (supply_current)
+   * - R28
+     - The squarer's well junctions and the wire loads of kick, preset, isense, the mux nets and the
+       code and sel lines are missing.
+     - Minor
+     - Junctions and wire loads added.
+     - every whole-circuit bench
+   * - R29
+     - ff and tt, 125 C. A strong-inversion load leaves A1's pair and output without headroom at an
+       input common mode of 0.47 V.
+     - Serious
+     - A1's load keeps gm/Id of at least 12 /V and takes its matching from area.
+     - stab_core with A1's DC gain at every corner
+   * - R30
+     - ss, -40 C, first wake. Re-presetting the amplifiers at release opens both loops while the
+       pre-regulator holds vreg, and a pass-current limit cannot both hold vreg and feed the load.
+     - Fatal
+     - A supervised hand-over. The preset and the pass gate's hold restart until the health
+       detector sees the core's current and its headroom, and the follower's level was raised above
+       the core's need at ss, -40 C.
+     - wake, startup and supply benches
+   * - R31
+     - ss, -40 C. Banks large enough for 0.25 % copies put 3.3 to 5 pF on each bank gate, slow the
+       wake and raise the core's minimum rail.
+     - Serious
+     - Tap t1 on the mux at sel 111, so that both copy ratios can be read at 27 C.
+     - testpin, tester_trim
+   * - R32
+     - Every corner, 0.6 V steps in 100 ns. A capacitor from vddio to the pass gate cannot hold vreg
+       at 45 degrees of margin.
+     - Serious
+     - A slew boost triggered by the gate's error, nothing at rest.
+     - supply bench, stab_prereg
+   * - R33
+     - Brown-out deep enough to starve the core while its PTAT copy survives. A2 winds up and the
+       runaway of R16 follows on the supply's return.
+     - Fatal
+     - The health detector also re-arms when vreg falls below the core's need.
+     - supply bench, brown-outs to 2.0, 2.2 and 2.6 V

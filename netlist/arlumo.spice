@@ -5,9 +5,9 @@
 * current from a source of its own; arlumo ties that port to vddio.
 .subckt arlumo_macro vddio vddio_startup vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
 xlevel_pd pd vccd vddio vss pd_hv pd_hv_b arlumo_lshift
-xcore vreg vss vref ve1 ve2 r1_top p2mon vpre kick preset code3 code2 code1 code0 ibias_prereg ibias_testbuf arlumo_core
+xcore vreg vss vref ve1 ve2 r1_top p2mon vpre kick preset code3 code2 code1 code0 ibias_prereg ibias_testbuf bufoff arlumo_core
 xprereg vddio vss vreg vref ibias_prereg isense pd_hv pd_hv_b preset arlumo_prereg
-xstartup vddio_startup vss vreg vref pd_hv pd_hv_b isense kick preset arlumo_startup
+xstartup vddio_startup vss vreg vref ve1 pd_hv pd_hv_b isense kick preset arlumo_startup
 xmux vreg vss sel2 sel1 sel0 ve1 ve2 p2mon vref r1_top vpre tin bufoff swap_b arlumo_testmux
 xlevel_buffer bufoff vreg vddio vss bufoff_hv bufoff_hv_b arlumo_lshift
 xlevel_swap swap_b vreg vddio vss swap_b_hv swap_hv arlumo_lshift
@@ -23,6 +23,23 @@ cwire_bufoff_hv bufoff_hv vss 15f
 cwire_swap_b_hv swap_b_hv vss 15f
 cwire_ibias_prereg ibias_prereg vss 15f
 cwire_ibias_testbuf ibias_testbuf vss 20f
+cwire_kick kick vss 20f
+cwire_preset preset vss 20f
+cwire_isense isense vss 15f
+cwire_ve1 ve1 vss 15f
+cwire_ve2 ve2 vss 15f
+cwire_p2mon p2mon vss 15f
+cwire_r1_top r1_top vss 15f
+cwire_vpre vpre vss 10f
+cwire_bufoff bufoff vss 10f
+cwire_swap_b swap_b vss 10f
+cwire_code3 code3 vss 20f
+cwire_code2 code2 vss 20f
+cwire_code1 code1 vss 20f
+cwire_code0 code0 vss 20f
+cwire_sel2 sel2 vss 20f
+cwire_sel1 sel1 vss 20f
+cwire_sel0 sel0 vss 20f
 .ends arlumo_macro
 
 .subckt arlumo vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0

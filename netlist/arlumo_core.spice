@@ -20,6 +20,15 @@ xstack_low low low vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=8
 xstack_high ptat ptat low low sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=82.58 pd=82.58
 xfollower vreg ptat flat flat sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=82.58 pd=82.58
 xoutput square flat vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=82.58 pd=82.58
+
+* WELL JUNCTIONS
+* Each isolated p-well, about 45 x 5 um, meets the deep n-well on vreg with about 80 fF. The
+* kit's p-well to deep n-well diode drew 3 to 260 nA in the running circuit against pA alone, so
+* the junctions are estimated as capacitance only.
+cwell_stack_high low vreg 80f
+cwell_follower flat vreg 80f
+cwell_output vss vreg 80f
+cwell_stack_low vss vreg 80f
 cwire_ptat ptat vss 5f
 cwire_flat flat vss 5f
 .ends arlumo_core_squarer
@@ -93,7 +102,7 @@ cwire_t1 t1 vss 10f
 
 * CORE
 * The kick port is the PTAT master's gate, from which the start-up sinks its kick current.
-.subckt arlumo_core vreg vss vref ve1 ve2 r1_top p2mon vpre ptat_gate preset code3 code2 code1 code0 ibias_prereg ibias_testbuf
+.subckt arlumo_core vreg vss vref ve1 ve2 r1_top p2mon vpre ptat_gate preset code3 code2 code1 code0 ibias_prereg ibias_testbuf bufoff
 
 * PNP ARRAY
 * Q1 is two units and Q2 sixteen, each its own instance, so that every unit draws its own mismatch.
@@ -150,8 +159,9 @@ xptat_flat flat_node ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.4
 xptat_flat2 flat_node ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xptat_prereg1 sink_prereg ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xptat_prereg2 sink_prereg ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xptat_testbuf sink_testbuf ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xptat_testbuf2 sink_testbuf ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xptat_testbuf testbuf_feed ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xptat_testbuf2 testbuf_feed ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xtestbuf_switch sink_testbuf bufoff testbuf_feed vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ the buffer's copy flows only while the buffer is on
 xptat_replica replica_feed ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight units' current, so the preset charges both compensation capacitors within a microsecond
 
 * CTAT LOOP
@@ -246,7 +256,7 @@ xpreset_banks ctat_gate preset ptat_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 
 * PTAT replica, eight gain devices fed by eight units
 xreplica_ptat replica_feed replica_feed replica_ptat_low vss sky130_fd_pr__nfet_01v8 w=64 l=4 as=18.56 ad=18.56 ps=129.16 pd=129.16
 xreplica_ptat_enable replica_ptat_low preset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpreset_ptat gain_ptat preset replica_feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpreset_ptat gain_ptat preset replica_feed vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ lvt and wide, as it passes 0.6 to 0.9 V from a gate at vreg near 1.5 V when cold
 
 * CTAT replica, eight degenerated gain devices at the CTAT master's current
 xreplica_ctat_feed replica_ctat ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ twenty units, as the CTAT unit carries a little more than the PTAT unit
@@ -254,7 +264,7 @@ xreplica_ctat replica_ctat replica_ctat replica_ctat_source vss sky130_fd_pr__nf
 xreplica_ctat_degenerate replica_ctat_source replica_ctat_piece vss arlumo_core_unit $ ten units over eight
 xreplica_ctat_quarter replica_ctat_piece replica_ctat_low vss sky130_fd_pr__res_high_po w=1 l=5
 xreplica_ctat_enable replica_ctat_low preset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpreset_ctat gain_ctat preset replica_ctat vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpreset_ctat gain_ctat preset replica_ctat vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ lvt and wide, as A2 must not win against it after a short sleep
 
 * WIRES
 cwire_ve1 ve1 vss 20f

@@ -38,6 +38,14 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C is 2.03 V again
 
 **Clamp bias drew 1.5 uA when running.** The first clamp kept its bias copy on in the running state, 1.5 uA more at ff. isense now switches the copy off once the start-up releases.
 
+**Preset switches lost against A2 when cold.** At ss and -40 C the CTAT preset switch (nfet_01v8, w 1, l 0.15, gate at vreg near 1.53 V) passed 0.65 to 0.76 V with a drop of about 0.1 V, so A2's output started low and slewed its 7.2 pF for about 5 us (11.08 us, wake bench, schematic). After the 0.05 us sleep the same switch lost against A2, vref reached 0.91 V and vreg 2.03 V. Both preset switches are now nfet_01v8_lvt, w 10, l 0.35, which gave 9.22 us and a vreg peak of 1.82 V in a private run of the first two wakes at ss and -40 C (schematic).
+
+**The core died after a brown-out and never came back.** A brown-out from 3.3 to 2.2 V for 20 us at ss and -40 C (private deck, schematic) let vreg sag to 1.2 V, since the pre-regulator's thick-oxide input pair has no headroom there. The core starved, vref fell to 0, the pre-regulator then aimed at 0 V and the macro stayed dead after vddio returned, with the start-up already released. The start-up now watches the core through a health detector on vreg. An lvt PMOS from vreg, gated by ve1, passes one PTAT unit against a sink of 0.3 unit, so health is high only while the PTAT current flows and vreg stands an lvt threshold above ve1, the headroom of each core amplifier's pair. A dead core lets the mirror gates rise to vreg, and a thick-oxide NMOS on that gate then pulls health low while vreg decays. A starved or dead core clears the release latch, which brings back the bias, the follower and the kick, restarts the preset timer (so both amplifier outputs sit at their replicas instead of winding up) and with it the pass gate's hold. In the same brown-out the core now rides on the follower at 0.36 V of vref, and vref is back within 1 mV about 12 us after vddio returns, with a vreg peak of 1.81 V.
+
+**Follower below the core's minimum rail at ss and -40 C.** The follower gave 1.51 to 1.58 V at ss and -40 C, at the core's minimum, and the health detector never let the hand-over start on it. A resistor of about 45 kOhm in the follower's bias stack lifts it to about 1.6 V there. A first value of 60 kOhm lifted the follower at ff, 125 C and 3.6 V to 1.68 V, within 50 mV of the cut-off comparator's limit, so the start-up never released there and at ss, -40 C and 3.3 V (private runs, schematic). The stack current grows with vddio, so the shift is largest at 3.6 V.
+
+**Slow ramps and the take-over.** With the health detector holding the preset and the pass gate while the follower is below the core's need, the 1 ms ramp at ss no longer winds up the amplifiers before the take-over. The startup bench gives a vreg peak of 1.81 V at ss (2.37 V before), and the wake bench gives 9.52 us at ss and -40 C and a peak of 1.81 V (signoff sim at ss, schematic).
+
 ## Test path
 
 **Mux gates half on after the delay.** The selection delay ended in a plain inverter on its slow RC ramp, which left the node gates after it half on for 0.5 us at ff. Their 75 uA pulled vreg down by 130 mV. The delay now ends in a Schmitt trigger with long input devices, which gives the gates a fast edge and keeps its own current under 3 uA at the trip.
