@@ -22,13 +22,13 @@ Each entry is a design failure met while building the macro: what failed, its ca
 
 **vreg overshoots after a short sleep.** After a 0.05 us sleep vref overshot to about 0.9 V as the preset ended, and the pre-regulator followed it to 2.03 V at 27 C and 2.14 V at -40 C (wake bench, tt, schematic), above the 1.98 V that the thin-oxide devices on vreg take. The pass device took over while the preset was ending. Its gate is now held at vddio through the preset and for about 1 us after it, so the loops close on the follower's rail first. The peak at tt is now 1.80 to 1.81 V over the wake bench. At ss and -40 C the wind-up described below still gives 2.03 V.
 
-**vreg reaches 2.37 V on a slow supply ramp (open).** On the 1 ms vddio ramp the follower gives only 1.39 to 1.42 V while vddio passes 2.2 to 2.4 V, and the core needs 1.52 V at -40 C. Starved, the CTAT amplifier's output winds up to 1.39 V (0.86 V when running), and the PTAT amplifier's output also rises (0.92 V against 0.60 V), so at the take-over vref runs to 1.87 V and vreg rises toward vddio (startup bench, schematic: 2.37 V at ss and 2.01 V at tt). Four attempts were made, and none is in the design.
+**vreg reaches 2.37 V on a slow supply ramp.** On the 1 ms vddio ramp the follower gives only 1.39 to 1.42 V while vddio passes 2.2 to 2.4 V, and the core needs 1.52 V at -40 C. Starved, the CTAT amplifier's output winds up to 1.39 V (0.86 V when running), and the PTAT amplifier's output also rises (0.92 V against 0.60 V), so at the take-over vref runs to 1.87 V and vreg rises toward vddio (startup bench, schematic: 2.37 V at ss and 2.01 V at tt). Four attempts were made, and none is in the design.
 - Holding the preset and the pass gate until vddio passes 2.6 V gave 2.62 V. The follower stays below the core's need up to the 3.0 V supply minimum at ss and -40 C, so no threshold helps.
 - A second input beside vref that caps the pre-regulator's target needed a level good to about 3 %, which the start-up block does not have. With an ideal 0.82 V cap the peak was 1.85 V but vreg settled at 1.68 V.
 - A limit on the pass current at about 25 times the PTAT bias (1.13 times the running load at -40 C) brought the peak to 1.81 V at ss and 1.87 V at tt, and it passed every corner run. The mismatch run then showed that it binds in running. In three of six samples at tt and -40 C (wake-up anchors of tester_trim, schematic) vreg sat at 1.54 to 1.66 V and in one the start-up never released, so vref was off by several millivolts and the drift bench refused the samples. A looser limit (1.9 times the load) with larger devices was too slow to hold the peak. The limit was removed.
 - A comparator clamp on the CTAT amplifier's output with that looser limit held the peak to 1.94 V at ss, but at tt the PTAT loop's own wind-up gave 2.01 V, and the clamp, whose reference comes from the PTAT mirror, then pulled the core into the zero-current state after the take-over. It was not kept.
 
-Without the limit the peak after a 0.05 us sleep at ss and -40 C is 2.03 V again (wake bench). Both loops need an anti-windup that does not depend on the PTAT mirror, or a clamp enabled only until the start-up releases. Both vreg rows stay on the pending list with their figures.
+Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V again (wake bench). The health detector described below is the anti-windup that was missing: it keeps both amplifiers preset while the core starves.
 
 **Pre-regulator offset in mismatch.** In mismatch samples at tt vreg lies up to 0.11 V from 2.25 times vref (wake-up anchors of tester_trim, schematic), which is the error amplifier's offset times 2.25. No row is affected, since vreg stays within 1.6 to 1.98 V, and the drift bench now checks that window and the start-up's release at each anchor temperature.
 
@@ -45,6 +45,8 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C is 2.03 V again
 **Follower below the core's minimum rail at ss and -40 C.** The follower gave 1.51 to 1.58 V at ss and -40 C, at the core's minimum, and the health detector never let the hand-over start on it. A resistor of about 45 kOhm in the follower's bias stack lifts it to about 1.6 V there. A first value of 60 kOhm lifted the follower at ff, 125 C and 3.6 V to 1.68 V, within 50 mV of the cut-off comparator's limit, so the start-up never released there and at ss, -40 C and 3.3 V (private runs, schematic). The stack current grows with vddio, so the shift is largest at 3.6 V.
 
 **Slow ramps and the take-over.** With the health detector holding the preset and the pass gate while the follower is below the core's need, the 1 ms ramp at ss no longer winds up the amplifiers before the take-over. The startup bench gives a vreg peak of 1.81 V at ss (2.37 V before), and the wake bench gives 9.52 us at ss and -40 C and a peak of 1.81 V (signoff sim at ss, schematic).
+
+**Squarer well junctions shifted vref by 33 mV.** The kit's p-well to deep n-well diode, placed for each of the squarer's isolated wells, drew 3 to 260 nA reverse current in the running circuit at tt and 27 C (about 1.5 pA in a deck of the diode alone at the same bias), which pulled vref to 0.767 V and kept the pre-regulator from taking over (private wake run, schematic). The wells are now estimated as 80 fF each to vreg, capacitance only, until the extracted core carries its own junctions.
 
 ## Test path
 
