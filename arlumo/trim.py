@@ -19,8 +19,10 @@ VREF_RANGE = (0.70, 0.90)
 P2MON_RANGE = (0.05, 0.5)
 SWAP_SPREAD_LIMIT = 0.030
 AMPLIFIER_OFFSET_LIMIT = 0.020
+# (vref - t1) / delta VBE is R_P / R1 times the PTAT copy's ratio, 0.4 to 1.14 over the codes
+PTAT_RATIO_RANGE = (0.3, 1.5)
 
-NODES = ("ve1", "ve2", "p2mon", "vref", "vref_swapped", "r1_top")
+NODES = ("ve1", "ve2", "p2mon", "vref", "vref_swapped", "r1_top", "t1")
 
 
 class TrimError(Exception):
@@ -63,12 +65,14 @@ def read_readings(path):
 def derived(readings):
     """Quantities in which the test buffer's offset cancels."""
     vref = (readings["vref"] + readings["vref_swapped"]) / 2
+    delta_vbe = readings["ve1"] - readings["ve2"]
     return {
         "vref": vref,
         "amplifier_offset": readings["r1_top"] - readings["ve1"],
-        "delta_vbe": readings["ve1"] - readings["ve2"],
+        "delta_vbe": delta_vbe,
         "p2mon": vref + readings["p2mon"] - readings["vref"],
         "swap_spread": abs(readings["vref"] - readings["vref_swapped"]),
+        "ptat_ratio": (readings["vref"] - readings["t1"]) / delta_vbe if delta_vbe else math.inf,
     }
 
 
@@ -87,6 +91,9 @@ def check(readings, values):
     if values["swap_spread"] > SWAP_SPREAD_LIMIT:
         raise TrimError(f"vref and vref_swapped are {values['swap_spread'] * 1e3:.1f} mV apart, "
                         f"more than {SWAP_SPREAD_LIMIT * 1e3:.0f} mV")
+    low, high = PTAT_RATIO_RANGE
+    if not low <= values["ptat_ratio"] <= high:
+        raise TrimError(f"(vref - t1) / delta VBE is {values['ptat_ratio']:.3f}, outside {low} to {high}")
     if abs(values["amplifier_offset"]) > AMPLIFIER_OFFSET_LIMIT:
         raise TrimError(f"the PTAT amplifier offset (r1_top - ve1) is {values['amplifier_offset'] * 1e3:.1f} mV, "
                         f"over {AMPLIFIER_OFFSET_LIMIT * 1e3:.0f} mV")
@@ -114,6 +121,7 @@ def main(arguments=None):
     print(f"amplifier_offset_mv = {values['amplifier_offset'] * 1e3:.4f}")
     print(f"delta_vbe_mv = {values['delta_vbe'] * 1e3:.4f}")
     print(f"p2mon_v = {values['p2mon']:.6f}")
+    print(f"ptat_ratio = {values['ptat_ratio']:.5f}")
     print(f"code = {code}")
     print(f"code_bits = {code:04b}")
     return 0

@@ -10,17 +10,20 @@ arlumo test pin shift
 .param start={wake + settle}
 .csparam start={start}
 .csparam hold={hold}
-.csparam slots=43
+.csparam slots=57
 
 * SELECTION SEQUENCE
-* One decimal digit for each slot from slot 1, read left to right. The 42 steps from slot 0 walk
-* every ordered pair of the seven selections once (000, 001 ve1, 010 ve2, 011 p2mon, 100 vref,
-* 101 vref swapped, 110 r1_top), p2mon to ve1 included, and end with nothing selected.
-.param first=102030405061 second=213141516232 third=425263435364 fourth=546560000000
-.func selection(k) {k < 1 ? 0 : k < 13 ? floor(first/10**(12 - k)) - 10*floor(first/10**(13 - k))
-+ : k < 25 ? floor(second/10**(24 - k)) - 10*floor(second/10**(25 - k))
-+ : k < 37 ? floor(third/10**(36 - k)) - 10*floor(third/10**(37 - k))
-+ : k < 49 ? floor(fourth/10**(48 - k)) - 10*floor(fourth/10**(49 - k)) : 0}
+* One decimal digit for each slot from slot 1, read left to right. The 56 steps from slot 0 walk
+* every ordered pair of the eight selections once (000, 001 ve1, 010 ve2, 011 p2mon, 100 vref,
+* 101 vref swapped, 110 r1_top, 111 t1), p2mon to ve1 included, and end with nothing selected.
+.param first=102030405060 second=712131415161 third=723242526273 fourth=435363745464
+.param fifth=756576700000
+* The 0.05 keeps each quotient off a whole number, where floor lost a digit to rounding.
+.func selection(k) {k < 1 ? 0 : k < 13 ? floor(first/10**(12 - k) + 0.05) - 10*floor(first/10**(13 - k) + 0.05)
++ : k < 25 ? floor(second/10**(24 - k) + 0.05) - 10*floor(second/10**(25 - k) + 0.05)
++ : k < 37 ? floor(third/10**(36 - k) + 0.05) - 10*floor(third/10**(37 - k) + 0.05)
++ : k < 49 ? floor(fourth/10**(48 - k) + 0.05) - 10*floor(fourth/10**(49 - k) + 0.05)
++ : k < 61 ? floor(fifth/10**(60 - k) + 0.05) - 10*floor(fifth/10**(61 - k) + 0.05) : 0}
 .func slot(t) {t < start ? 0 : floor((t - start)/hold) + 1}
 .func bit(word, n) {floor(word/2**n) - 2*floor(word/2**(n+1))}
 
@@ -103,19 +106,20 @@ while k lt slots
   let pairs[pair] = 1
   let k = k + 1
 end
-let covered = 0
-foreach from 0 1 2 3 4 5 6
-  foreach to 0 1 2 3 4 5 6
+let pairs_checked = 0
+foreach from 0 1 2 3 4 5 6 7
+  foreach to 0 1 2 3 4 5 6 7
     if $from ne $to
       let pair = 8*$from + $to
-      let covered = covered + pairs[pair]
+      let pairs_checked = pairs_checked + pairs[pair]
     end
   end
 end
-if covered lt 42
-  echo "Error: testpin: the sequence steps through $&covered of the 42 ordered pairs of selections"
+if pairs_checked lt 56
+  echo "Error: testpin: the sequence steps through $&pairs_checked of the 56 ordered pairs of selections"
   let broken = 1
 end
+print pairs_checked
 
 * PRECHARGE BEFORE EACH MAKE
 * A node joins tin where the precharge gate falls. The gate must have been on for the microsecond
@@ -205,7 +209,7 @@ end
 * WORST SHIFT FOR EACH NODE
 * Each selection is judged over the slots that route it and the slot after each.
 if baseline gt 0.75 & baseline lt 0.85 & broken = 0
-  foreach code 1 2 3 4 5 6
+  foreach code 1 2 3 4 5 6 7
     let worst = -1
     let k = 1
     while k lt slots

@@ -5,10 +5,10 @@
 * current from a source of its own; arlumo ties that port to vddio.
 .subckt arlumo_macro vddio vddio_startup vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
 xlevel_pd pd vccd vddio vss pd_hv pd_hv_b arlumo_lshift
-xcore vreg vss vref ve1 ve2 r1_top p2mon vpre kick preset code3 code2 code1 code0 ibias_prereg ibias_testbuf arlumo_core
+xcore vreg vss vref ve1 ve2 r1_top p2mon t1 vpre kick preset code3 code2 code1 code0 ibias_prereg ibias_testbuf arlumo_core
 xprereg vddio vss vreg vref ibias_prereg isense pd_hv pd_hv_b preset arlumo_prereg
 xstartup vddio_startup vss vreg vref pd_hv pd_hv_b isense kick preset arlumo_startup
-xmux vreg vss sel2 sel1 sel0 ve1 ve2 p2mon vref r1_top vpre tin bufoff swap_b arlumo_testmux
+xmux vreg vss sel2 sel1 sel0 ve1 ve2 p2mon vref r1_top t1 vpre tin bufoff swap_b arlumo_testmux
 xlevel_buffer bufoff vreg vddio vss bufoff_hv bufoff_hv_b arlumo_lshift
 xlevel_swap swap_b vreg vddio vss swap_b_hv swap_hv arlumo_lshift
 xbuffer vddio vss tin atest pd_hv bufoff_hv swap_b_hv ibias_testbuf arlumo_testbuf

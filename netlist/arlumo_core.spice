@@ -93,7 +93,7 @@ cwire_t1 t1 vss 10f
 
 * CORE
 * The kick port is the PTAT master's gate, from which the start-up sinks its kick current.
-.subckt arlumo_core vreg vss vref ve1 ve2 r1_top p2mon vpre ptat_gate preset code3 code2 code1 code0 ibias_prereg ibias_testbuf
+.subckt arlumo_core vreg vss vref ve1 ve2 r1_top p2mon t1 vpre ptat_gate preset code3 code2 code1 code0 ibias_prereg ibias_testbuf
 
 * PNP ARRAY
 * Q1 is two units and Q2 sixteen, each its own instance, so that every unit draws its own mismatch.

@@ -59,6 +59,17 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.4
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends arlumo_testmux_nor3
 
+.subckt arlumo_testmux_nor4 a b c d y supply vss
+xpa mid1 a supply supply sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpb mid2 b mid1 supply sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpc mid3 c mid2 supply sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpd y d mid3 supply sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnd y d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends arlumo_testmux_nor4
+
 * Long channels keep the off-state leakage into the core's nodes low at ff and 125 C.
 .subckt arlumo_testmux_switch a b on on_b supply vss
 xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -74,7 +85,7 @@ xcapacitor filtered vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xsquare filtered y supply vss arlumo_testmux_schmitt
 .ends arlumo_testmux_delay
 
-.subckt arlumo_testmux vreg vss sel2 sel1 sel0 ve1 ve2 p2mon vref r1_top vpre tin bufoff swap_b
+.subckt arlumo_testmux vreg vss sel2 sel1 sel0 ve1 ve2 p2mon vref r1_top t1 vpre tin bufoff swap_b
 
 * SELECTION ON VREG
 xlevel2 sel2 sel2_b vreg vss arlumo_testmux_inverter
@@ -101,18 +112,21 @@ xnow_p2mon sel2_b sel1_t sel0_t now_p2mon_b vreg vss arlumo_testmux_nand3
 xnow_vref sel2_t sel1_b sel0_b now_vref_b vreg vss arlumo_testmux_nand3
 xnow_swap sel2_t sel1_b sel0_t now_swap_b vreg vss arlumo_testmux_nand3
 xnow_r1 sel2_t sel1_t sel0_b now_r1_b vreg vss arlumo_testmux_nand3
+xnow_t1 sel2_t sel1_t sel0_t now_t1_b vreg vss arlumo_testmux_nand3
 xlate_ve1 late2_b late1_b late0_t late_ve1_b vreg vss arlumo_testmux_nand3
 xlate_ve2 late2_b late1_t late0_b late_ve2_b vreg vss arlumo_testmux_nand3
 xlate_p2mon late2_b late1_t late0_t late_p2mon_b vreg vss arlumo_testmux_nand3
 xlate_vref late2_t late1_b late0_b late_vref_b vreg vss arlumo_testmux_nand3
 xlate_swap late2_t late1_b late0_t late_swap_b vreg vss arlumo_testmux_nand3
 xlate_r1 late2_t late1_t late0_b late_r1_b vreg vss arlumo_testmux_nand3
+xlate_t1 late2_t late1_t late0_t late_t1_b vreg vss arlumo_testmux_nand3
 xwant_ve1 now_ve1_b late_ve1_b want_ve1 vreg vss arlumo_testmux_nor2
 xwant_ve2 now_ve2_b late_ve2_b want_ve2 vreg vss arlumo_testmux_nor2
 xwant_p2mon now_p2mon_b late_p2mon_b want_p2mon vreg vss arlumo_testmux_nor2
 xwant_vref now_vref_b late_vref_b want_vref vreg vss arlumo_testmux_nor2
 xwant_swap now_swap_b late_swap_b want_swap vreg vss arlumo_testmux_nor2
 xwant_r1 now_r1_b late_r1_b want_r1 vreg vss arlumo_testmux_nor2
+xwant_t1 now_t1_b late_t1_b want_t1 vreg vss arlumo_testmux_nor2
 
 * BREAK BEFORE MAKE
 * A node gate opens only once the precharge gate is fully off, and the precharge gate closes
@@ -123,17 +137,19 @@ xgate_p2mon want_p2mon precharge_off on_p2mon_b vreg vss arlumo_testmux_nand2
 xgate_vref want_vref precharge_off pick_vref_b vreg vss arlumo_testmux_nand2
 xgate_swap want_swap precharge_off pick_swap_b vreg vss arlumo_testmux_nand2
 xgate_r1 want_r1 precharge_off on_r1_b vreg vss arlumo_testmux_nand2
+xgate_t1 want_t1 precharge_off on_t1_b vreg vss arlumo_testmux_nand2
 xon_ve1 on_ve1_b on_ve1 vreg vss arlumo_testmux_inverter
 xon_ve2 on_ve2_b on_ve2 vreg vss arlumo_testmux_inverter
 xon_p2mon on_p2mon_b on_p2mon vreg vss arlumo_testmux_inverter
 xon_vref pick_vref_b pick_swap_b on_vref vreg vss arlumo_testmux_nand2
 xon_vref_b on_vref on_vref_b vreg vss arlumo_testmux_inverter
 xon_r1 on_r1_b on_r1 vreg vss arlumo_testmux_inverter
+xon_t1 on_t1_b on_t1 vreg vss arlumo_testmux_inverter
 
 xidle_want1 want_ve1 want_ve2 want_p2mon idle_want1 vreg vss arlumo_testmux_nor3
-xidle_want2 want_vref want_swap want_r1 idle_want2 vreg vss arlumo_testmux_nor3
+xidle_want2 want_vref want_swap want_r1 want_t1 idle_want2 vreg vss arlumo_testmux_nor4
 xidle_on1 on_ve1 on_ve2 on_p2mon idle_on1 vreg vss arlumo_testmux_nor3
-xidle_on2 on_vref on_r1 idle_on2 vreg vss arlumo_testmux_nor2
+xidle_on2 on_vref on_r1 on_t1 idle_on2 vreg vss arlumo_testmux_nor3
 xprecharge_b idle_want1 idle_want2 idle_on1 idle_on2 precharge_b vreg vss arlumo_testmux_nand4
 xprecharge precharge_b precharge vreg vss arlumo_testmux_inverter
 xprecharge_off precharge precharge_off vreg vss arlumo_testmux_inverter
@@ -144,18 +160,20 @@ xroute_ve2 ve2 tin on_ve2 on_ve2_b vreg vss arlumo_testmux_switch
 xroute_p2mon p2mon tin on_p2mon on_p2mon_b vreg vss arlumo_testmux_switch
 xroute_vref vref tin on_vref on_vref_b vreg vss arlumo_testmux_switch
 xroute_r1 r1_top tin on_r1 on_r1_b vreg vss arlumo_testmux_switch
+xroute_t1 t1 tin on_t1 on_t1_b vreg vss arlumo_testmux_switch
 xroute_vpre vpre tin precharge precharge_b vreg vss arlumo_testmux_switch
 
 * BUFFER CONTROL
 * The buffer runs for any valid selection, through the precharge intervals too.
 xvalid1 now_ve1_b now_ve2_b now_p2mon_b valid1_b vreg vss arlumo_testmux_nand3
-xvalid2 now_vref_b now_swap_b now_r1_b valid2_b vreg vss arlumo_testmux_nand3
+xvalid2 now_vref_b now_swap_b now_r1_b now_t1_b valid2_b vreg vss arlumo_testmux_nand4
 xbufoff valid1_b valid2_b bufoff vreg vss arlumo_testmux_nor2
 xswap now_swap_b swap_b vreg vss arlumo_testmux_inverter_pair
 
 * WIRE LOADS
 cwire_tin tin vss 20f
 cwire_precharge precharge vss 5f
+cwire_t1 t1 vss 15f
 .ends arlumo_testmux
 
 .subckt arlumo_testmux_inverter_pair a y supply vss

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 # True vref 0.8065 V, buffer offset +4 mV, PTAT amplifier offset -0.4 mV
-HIGH = {"ve1": 0.6540, "ve2": 0.6003, "p2mon": 0.1940, "vref": 0.8105, "vref_swapped": 0.8025, "r1_top": 0.6536}
+HIGH = {"ve1": 0.6540, "ve2": 0.6003, "p2mon": 0.1940, "vref": 0.8105, "vref_swapped": 0.8025, "r1_top": 0.6536,
+        "t1": 0.7670}
 
 
 def run_trim(path):
@@ -53,11 +54,18 @@ def test_derived_quantities():
     assert values["amplifier_offset"] == pytest.approx(-0.0004, abs=1e-9)
     assert values["delta_vbe"] == pytest.approx(0.0537, abs=1e-9)
     assert values["p2mon"] == pytest.approx(0.1900, abs=1e-9)
+    assert values["ptat_ratio"] == pytest.approx(0.0435 / 0.0537, abs=1e-9)
+
+
+@pytest.mark.parametrize("t1", [0.7670 - 0.0100, 0.7670, 0.7670 + 0.0100])
+def test_t1_does_not_move_the_code(t1):
+    # The choice does not use t1 yet, so any plausible t1 leaves it at code 12.
+    assert trim.choose_code(dict(HIGH, t1=t1))[0] == 12
 
 
 @pytest.mark.parametrize("vref, code", [(0.8300, 15), (0.7700, 0)])
 def test_code_clamps_at_both_ends(vref, code):
-    readings = dict(HIGH, vref=vref + 0.004, vref_swapped=vref - 0.004)
+    readings = dict(HIGH, vref=vref + 0.004, vref_swapped=vref - 0.004, t1=vref + 0.004 - 0.0435)
     assert trim.choose_code(readings)[0] == code
 
 
@@ -97,6 +105,13 @@ def test_malformed_text_fails(tmp_path, text, message):
         trim.read_readings(tmp_path / "readings.csv")
 
 
+def test_missing_t1_fails(tmp_path):
+    readings = dict(HIGH)
+    del readings["t1"]
+    with pytest.raises(TrimError, match="no reading of t1$"):
+        trim.read_readings(write_readings(tmp_path / "readings.csv", readings))
+
+
 def test_missing_file_fails(tmp_path):
     done = run_trim(tmp_path / "readings.csv")
     assert done.returncode != 0
@@ -118,6 +133,9 @@ def test_missing_file_fails(tmp_path):
     ({"p2mon": 0.5150}, "p2mon"),
     ({"r1_top": 0.6540 + 0.0210}, "amplifier offset"),
     ({"r1_top": 0.6540 - 0.0210}, "amplifier offset"),
+    ({"t1": 0.8105 - 0.0155}, r"\(vref - t1\) / delta VBE is 0.289"),
+    ({"t1": 0.8105 - 0.0810}, r"\(vref - t1\) / delta VBE is 1.508"),
+    ({"t1": 767.0}, "t1"),
 ])
 def test_implausible_readings_fail(tmp_path, changes, message):
     path = write_readings(tmp_path / "readings.csv", dict(HIGH, **changes))

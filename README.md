@@ -20,7 +20,7 @@ leg.
    |-- arlumo_lshift x3 (pd, buffer off, buffer swap)              |  |
    |-- arlumo_testbuf -----------------------------------> atest   v  v
    |        ^ tin                                        arlumo_core (drawn later)
-   |   arlumo_testmux <-- ve1, ve2, p2mon, vref, r1_top --  PTAT loop, CTAT loop,
+   |   arlumo_testmux <- ve1, ve2, p2mon, vref, r1_top, t1  PTAT loop, CTAT loop,
    |        ^ sel[2:0]                                      squarer, string --> vref (2 pF)
  vccd (1.8 V)
    |-- test-mode logic (not built yet): pd, code[3:0], sel[2:0]
@@ -42,13 +42,14 @@ outputs pd, code and sel as its ports.
 
 | sel | Node on atest |
 |---|---|
-| 000, 111 | none (buffer off) |
+| 000 | none (buffer off, tin precharged) |
 | 001 | ve1, emitters of Q1 |
 | 010 | ve2, emitter of Q2 |
 | 011 | p2mon, PTAT-squared monitor |
 | 100 | vref |
 | 101 | vref, buffer inputs swapped |
 | 110 | r1_top, top of R1 |
+| 111 | t1, string tap where the PTAT leg meets the lower leg |
 
 ## Results
 
