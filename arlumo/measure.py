@@ -92,8 +92,9 @@ def time_average(time, signal, start, end):
     return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 / (end - start))
 
 
-def settle_us(path, edge, band=1e-3, end=None):
-    """Time in us from the edge to the last instant the signal is outside its final value +- band.
+def settle(path, edge, band=1e-3, end=None):
+    """Settling time in us from the edge to the last instant the signal is outside its final value +- band,
+    and that final value in volts.
 
     With end, the record is the part of the file from the edge up to end, so that one transient can
     hold several enable edges.
@@ -131,7 +132,46 @@ def settle_us(path, edge, band=1e-3, end=None):
     k = outside[-1]
     level = final + band * np.sign(signal[k] - final)
     fraction = (level - signal[k]) / (signal[k + 1] - signal[k])
-    return float((time[k] + fraction * (time[k + 1] - time[k]) - edge) * 1e6)
+    return float((time[k] + fraction * (time[k + 1] - time[k]) - edge) * 1e6), final
+
+
+def settle_us(path, edge, band=1e-3, end=None):
+    return settle(path, edge, band, end)[0]
+
+
+def read_windows(path):
+    """(edge, end) pairs in seconds from lines "window EDGE END", in time order and apart."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing, so the deck wrote no windows")
+    windows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 3 or words[0] != "window":
+                raise ValueError
+            edge, end = float(words[1]), float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: {line.strip()[:80]!r} is not a line 'window EDGE END'") from None
+        if not (np.isfinite(edge) and np.isfinite(end) and 0 <= edge < end):
+            raise MeasureError(f"{path}, line {number}: the window from {edge:g} to {end:g} s is empty or negative")
+        if windows and edge < windows[-1][1]:
+            raise MeasureError(f"{path}, line {number}: the window at {edge:g} s starts before the last one ends")
+        windows.append((edge, end))
+    if not windows:
+        raise MeasureError(f"{path} holds no windows")
+    return windows
+
+
+def check_finals(windows, finals, tolerance):
+    """Every window's final value within tolerance of the final value of the earliest edge."""
+    first = min(range(len(windows)), key=lambda k: windows[k][0])
+    for (edge, _), final in zip(windows, finals):
+        if abs(final - finals[first]) > tolerance:
+            raise MeasureError(f"the record from {edge:g} s settles at {final:.6f} V, {abs(final - finals[first]) * 1e3:.3g} mV "
+                               f"from the first wake's {finals[first]:.6f} V (tolerance {tolerance * 1e3:.3g} mV)")
 
 
 # LOOP GAIN
@@ -212,13 +252,15 @@ def box_drift_ppm(temperatures, values, reference):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m arlumo.measure")
     commands = parser.add_subparsers(dest="command", required=True)
-    settle = commands.add_parser("settle", help="settling time of a transient written by wrdata")
-    settle.add_argument("file")
-    settle.add_argument("--edge", type=float, action="append", default=[], help="edge time in seconds, the record running on to its end")
-    settle.add_argument("--window", type=float, nargs=2, action="append", default=[], metavar=("EDGE", "END"),
+    settling = commands.add_parser("settle", help="settling time of a transient written by wrdata")
+    settling.add_argument("file")
+    settling.add_argument("--edge", type=float, action="append", default=[], help="edge time in seconds, the record running on to its end")
+    settling.add_argument("--window", type=float, nargs=2, action="append", default=[], metavar=("EDGE", "END"),
                         help="edge time and end of its record in seconds; one figure is printed for each window")
-    settle.add_argument("--band", type=float, default=1e-3, help="half width of the band in volts")
-    settle.add_argument("--name", default="settle_us")
+    settling.add_argument("--window-file", help="file of lines 'window EDGE END' written by the deck, one figure a line")
+    settling.add_argument("--agree", type=float, help="largest distance in volts of any final value from the first wake's")
+    settling.add_argument("--band", type=float, default=1e-3, help="half width of the band in volts")
+    settling.add_argument("--name", default="settle_us")
     margin = commands.add_parser("margin", help="phase margin from PREFIX_voltage.txt and PREFIX_current.txt, one figure a prefix")
     margin.add_argument("prefix", nargs="+")
     margin.add_argument("--name", default="pm_deg")
@@ -229,9 +271,16 @@ def main(arguments=None):
             raise MeasureError(f"{options.name!r} cannot be a figure's name")
         if options.command == "settle":
             windows = [(edge, None) for edge in options.edge] + [tuple(window) for window in options.window]
+            if options.window_file:
+                windows += read_windows(run_path(options.window_file))
             if not windows:
-                raise MeasureError("settle needs an --edge or a --window")
-            values = [settle_us(run_path(options.file), edge, options.band, end) for edge, end in windows]
+                raise MeasureError("settle needs an --edge, a --window or a --window-file")
+            results = [settle(run_path(options.file), edge, options.band, end) for edge, end in windows]
+            if options.agree is not None:
+                if not options.agree > 0:
+                    raise MeasureError(f"the tolerance of --agree must be positive, not {options.agree}")
+                check_finals(windows, [final for _, final in results], options.agree)
+            values = [microseconds for microseconds, _ in results]
         else:
             values = [margin_deg(run_path(prefix)) for prefix in options.prefix]
     except MeasureError as error:

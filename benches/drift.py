@@ -39,6 +39,14 @@ ANCHOR_TOLERANCE = 0.5e-3
 VREG = "xdut.xmacro.vreg"
 ISENSE = "xdut.xmacro.isense"
 VREG_RANGE = (1.6, 1.98)
+# An operating point can still land on the zero-current state in a mismatch sample. Such a point is
+# solved again by a transient that starts from the settled state of the nearest anchor. The proof
+# point is retried in every run and must agree with its operating point, so the retry is known to
+# reach the running state.
+RETRY_END = 20e-6
+PROOF_TEMPERATURE = 75  # farthest sweep point from every anchor
+# A point taken from a transient moves less than this in its last microsecond.
+SETTLE_TOLERANCE = 20e-6
 # Sources and logic nodes, which carry no nodeset
 DRIVEN = re.compile(r"^(vddio|vccd|word|pd|pd_in|code\d(_in)?|sel\d(_in)?)$")
 # The string's taps and switch gates follow the code, so a nodeset taken at the middle code would
@@ -179,7 +187,7 @@ def anchor_file(temperature):
 
 
 def read_anchor(path):
-    """{node: volts} at the last point of an ascii raw file, node voltages only."""
+    """{node: volts} at the last point of an ascii raw file, node voltages of undriven nodes only."""
     if not path.is_file():
         raise BenchError(f"{path} is missing, so its anchor transient did not run")
     lines = path.read_text(errors="replace").splitlines()
@@ -204,7 +212,7 @@ def read_anchor(path):
         if kind != "voltage" or "#" in name:
             continue
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if not DRIVEN.match(node) and not node.startswith(STRING):
+        if not DRIVEN.match(node):
             nodes[node] = value
     if "vref" not in nodes:
         raise BenchError(f"{path} holds no vref")
@@ -217,11 +225,27 @@ def nodeset_lines(anchors):
     tables = [anchors[temperature] for temperature in ANCHORS]
     common = set(tables[0]).intersection(*tables[1:])
     lines = [f".param tguess={REFERENCE_TEMPERATURE}"]
-    for node in sorted(common):
+    for node in sorted(node for node in common if not node.startswith(STRING)):
         a, b, c = (table[node] for table in tables)
         lines.append(f".nodeset v({node})={{{a:.6f}+{b - a:.6f}*min(tguess-({low}),{middle - low})/{middle - low}"
                      f"+{c - b:.6f}*max(tguess-{middle},0)/{high - middle}}}")
     return "\n".join(lines) + "\n"
+
+
+def initial_lines(anchors):
+    """Initial conditions, for the retry transients alone, at the settled state of the anchor nearest to tguess."""
+    low, middle, high = ANCHORS
+    tables = [anchors[temperature] for temperature in ANCHORS]
+    common = set(tables[0]).intersection(*tables[1:])
+    lines = []
+    for node in sorted(common):
+        a, b, c = (table[node] for table in tables)
+        lines.append(f".ic v({node})={{tguess < {(low + middle) / 2:g} ? {a:.6f} : tguess < {(middle + high) / 2:g} ? {b:.6f} : {c:.6f}}}")
+    return "\n".join(lines) + "\n"
+
+
+def proof_point(codes):
+    return PROOF_TEMPERATURE, ANCHOR_CODE if ANCHOR_CODE in codes else min(codes)
 
 
 def sweep_deck(run, anchors, codes, title):
@@ -235,6 +259,20 @@ def sweep_deck(run, anchors, codes, title):
             lines += [f"alter vword dc={code}", "destroy all", "op", "let value = v(vref)",
                       f'echo "point {temperature} {code}"', "print value"]
     lines += ["", *fingerprint_commands("sweep_last"), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def retry_deck(run, anchors, points, title):
+    """A transient at each point from the settled state of the nearest anchor, its last microsecond kept."""
+    lines = [title, circuit(run), word_logic(run, "vpd pd_in 0 0"), f".param tguess={REFERENCE_TEMPERATURE}",
+             initial_lines(anchors), ".control", "set num_threads=1", *fingerprint_commands("retry_first")]
+    for temperature, code in points:
+        lines += ["", f"* {temperature:g} C, CODE {code}", f"alterparam tguess={temperature:g}", "reset",
+                  f"option temp={temperature:g}", f"alter vword dc={code}", "destroy all",
+                  f"tran 0.1u {RETRY_END:.9g} {RETRY_END - KEPT:.9g} 100n uic",
+                  "let value = v(vref)[length(v(vref)) - 1]", "let change = abs(value - v(vref)[0])",
+                  f'echo "retried {temperature:g} {code}"', "print value", "print change"]
+    lines += ["", *fingerprint_commands("retry_last"), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -254,42 +292,85 @@ def run_ngspice(folder, deck):
 
 # RESULTS
 
-POINT = re.compile(r"^point (\S+) (\S+)$")
-VALUE = re.compile(r"^value = (\S+)$")
+POINT = re.compile(r"^(point|retried) (\S+) (\S+)$")
+VALUE = re.compile(r"^(?P<name>value|change) = (?P<number>\S+)$")
 
 
-def read_points(path, codes):
-    """{code: vref at each of SWEEP_TEMPERATURES} from the sweep's log, where every point is a marker line
-    followed by its value."""
+def parse_log(path, kind):
+    """{(temperature, code): vref} of the operating points (kind point), or {(temperature, code): (vref, change)}
+    of the retry transients (kind retried), from a log in which every entry is a marker line followed by its
+    value, and a retry's value by its change over the last microsecond."""
     if not path.is_file():
-        raise BenchError(f"{path} is missing, so the sweep did not run")
+        raise BenchError(f"{path} is missing, so its run did not happen")
     lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
+    wanted = ["value", "change"] if kind == "retried" else ["value"]
     found = {}
     for number, line in enumerate(lines):
         marker = POINT.match(line)
         if not marker:
             continue
-        where = f"the point at {marker[1]} C, code {marker[2]}"
-        following = VALUE.match(lines[number + 1]) if number + 1 < len(lines) else None
+        where = f"the {'retry of the ' if marker[1] == 'retried' else ''}point at {marker[2]} C, code {marker[3]}"
+        if marker[1] != kind:
+            raise BenchError(f"{path}: {where} does not belong in this log, so the logs are mixed")
+        following = [VALUE.match(text) for text in lines[number + 1:number + 1 + len(wanted)]]
         try:
-            key = (float(marker[1]), int(marker[2]))
-            value = float(following[1]) if following else None
+            key = (float(marker[2]), int(marker[3]))
+            numbers = [float(match["number"]) if match and match["name"] == name else None
+                       for match, name in zip(following, wanted)]
         except ValueError:
             raise BenchError(f"{path}, line {number + 1}: {where} has a word that is not a number") from None
-        if value is None or not np.isfinite(value):
-            raise BenchError(f"{path}: {where} has no readable value")
+        if len(numbers) != len(wanted) or any(value is None or not np.isfinite(value) for value in numbers):
+            raise BenchError(f"{path}: {where} has no readable {' and '.join(wanted)}")
         if key in found:
             raise BenchError(f"{path}: {where} appears twice, so the log is mixed")
-        found[key] = value
+        found[key] = numbers[0] if kind == "point" else tuple(numbers)
+    return found
+
+
+def retry_points(found, codes):
+    """The points off the running state and the proof point, in the sweep's order."""
+    low, high = RUNNING
+    proof = proof_point(codes)
+    return sorted({key for key, value in found.items() if not low <= value <= high} | {(float(proof[0]), proof[1])})
+
+
+def read_points(folder, codes):
+    """{code: vref at each of SWEEP_TEMPERATURES} from the sweep's log, with the retry log's points in place
+    of those off the running state, and the count of points so replaced. The retry log must hold exactly
+    those points and the proof point, each settled, and at the proof point it must agree with the
+    operating point."""
+    path = folder / "sweep.log"
+    found = parse_log(path, "point")
     table = {}
     for code in codes:
         missing = [f"{t:g}" for t in SWEEP_TEMPERATURES if (float(t), code) not in found]
         if missing:
             raise BenchError(f"{path}: code {code} has no point at {', '.join(missing[:5])} C, so the sweep stopped early")
-        table[code] = np.array([found[(float(t), code)] for t in SWEEP_TEMPERATURES])
     if len(found) != len(codes) * len(SWEEP_TEMPERATURES):
         raise BenchError(f"{path} holds {len(found)} points where the sweep has {len(codes) * len(SWEEP_TEMPERATURES)}")
-    return table
+
+    retry_path = folder / "retry.log"
+    retried = parse_log(retry_path, "retried")
+    expected = retry_points(found, codes)
+    if sorted(retried) != expected:
+        odd = sorted(set(retried) ^ set(expected))[0]
+        raise BenchError(f"{retry_path}: the point at {odd[0]:g} C, code {odd[1]} has {'a' if odd in retried else 'no'} "
+                         "retry, so the logs do not belong together")
+    for (temperature, code), (value, change) in retried.items():
+        if change > SETTLE_TOLERANCE:
+            raise BenchError(f"{retry_path}: the retry at {temperature:g} C, code {code} still moves "
+                             f"{change * 1e6:.0f} uV in its last microsecond")
+    low, high = RUNNING
+    proof = (float(proof_point(codes)[0]), proof_point(codes)[1])
+    if low <= found[proof] <= high and abs(retried[proof][0] - found[proof]) > ANCHOR_TOLERANCE:
+        raise BenchError(f"{retry_path}: at the proof point ({proof[0]:g} C, code {proof[1]}) the retry gives "
+                         f"{retried[proof][0]:.6f} V and the operating point {found[proof]:.6f} V, so they are not one state")
+    lost = [key for key in retried if not low <= found[key] <= high]
+    for key in lost:
+        found[key] = retried[key][0]
+    for code in codes:
+        table[code] = np.array([found[(float(t), code)] for t in SWEEP_TEMPERATURES])
+    return table, len(lost)
 
 
 def check_code(code, values):
@@ -330,8 +411,9 @@ def check_anchors(anchors, table):
 
 
 def drift_table(folder, anchors, codes):
-    """{code: (vref at 27 C, vref at TEMPERATURES, box drift)} from a finished sweep."""
-    points = read_points(folder / "sweep.log", codes)
+    """{code: (vref at 27 C, vref at TEMPERATURES, box drift)} and the count of retried points, from a finished
+    sweep."""
+    points, retried = read_points(folder, codes)
     for code in codes:
         check_code(code, points[code])
     if ANCHOR_CODE in codes:
@@ -342,10 +424,10 @@ def drift_table(folder, anchors, codes):
         reference = values[REFERENCE_TEMPERATURE]
         box = np.array([values[t] for t in TEMPERATURES])
         table[code] = (reference, box, box_drift_ppm(TEMPERATURES, box, reference))
-    return table
+    return table, retried
 
 
-DRIFT_FINGERPRINTS = ["anchor_first", "anchor_last", "sweep_first", "sweep_last"]
+DRIFT_FINGERPRINTS = ["anchor_first", "anchor_last", "sweep_first", "sweep_last", "retry_first", "retry_last"]
 
 
 def check_same_sample(folder, tags):
@@ -385,15 +467,18 @@ def run_drift(run, codes, title):
     check_rail(anchors, run["vdd"])
     (folder / "sweep.sp").write_text(sweep_deck(run, anchors, codes, f"arlumo drift over temperature, {title}"))
     run_ngspice(folder, "sweep.sp")
-    table = drift_table(folder, anchors, codes)
+    points = retry_points(parse_log(folder / "sweep.log", "point"), codes)
+    (folder / "retry.sp").write_text(retry_deck(run, anchors, points, f"arlumo drift points by transient, {title}"))
+    run_ngspice(folder, "retry.sp")
+    table, retried = drift_table(folder, anchors, codes)
     write_table(folder / "drift_table.csv", table)
-    return table
+    return table, retried
 
 
 def main():
     try:
         run = settings()
-        table = run_drift(run, CODES, f"{len(CODES)} codes")
+        table, retried = run_drift(run, CODES, f"{len(CODES)} codes")
         check_same_sample(run["dir"], DRIFT_FINGERPRINTS)
     except BenchError as error:
         print(f"benches.drift: {error}", file=sys.stderr)
@@ -401,6 +486,7 @@ def main():
     code = best_code({code: drift for code, (_, _, drift) in table.items()})
     print(f"best_ppm = {table[code][2]:.4f}")
     print(f"best_code = {code}")
+    print(f"retried_points = {retried}")
     return 0
 
 

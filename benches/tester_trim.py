@@ -10,7 +10,7 @@ from benches.drift import (ANCHOR_CODE, DRIFT_FINGERPRINTS, RUNNING, BenchError,
                            fingerprint_commands, run_drift, run_ngspice, settings, ROOT)
 
 # Test-pin nodes in the order the tester reads them, with their mux selection
-SELECTIONS = [("ve1", 1), ("ve2", 2), ("p2mon", 3), ("vref", 4), ("vref_swapped", 5), ("r1_top", 6)]
+SELECTIONS = [("ve1", 1), ("ve2", 2), ("p2mon", 3), ("vref", 4), ("vref_swapped", 5), ("r1_top", 6), ("t1", 7)]
 POWER_UP = 2e-6  # pd falls here
 FIRST_WINDOW = 20e-6  # wake-up is over by then
 WINDOW = 40e-6  # each node is held this long, mux delay included
@@ -95,7 +95,7 @@ def main():
 
         # The middle code is swept too, because its points are checked against the wake-up transients.
         codes = sorted({code, ANCHOR_CODE})
-        table = run_drift(run, codes, f"trim code {code}")
+        table, retried = run_drift(run, codes, f"trim code {code}")
         compared = check_same_sample(folder, ["readings", *DRIFT_FINGERPRINTS])
     except BenchError as error:
         print(f"benches.tester_trim: {error}", file=sys.stderr)
@@ -105,6 +105,7 @@ def main():
     print(f"vref_27c_v = {table[code][0]:.6f}")
     print(f"delta_vbe_mv = {(readings['ve1'] - readings['ve2']) * 1e3:.4f}")
     print(f"mismatch_values = {compared}")
+    print(f"retried_points = {retried}")
     return 0
 
 

@@ -13,8 +13,8 @@ arlumo wake-up and power-down
 .param sleep3={wake2 + run} wake3={sleep3 + nap3}
 .param sleep4={wake3 + run} wake4={sleep4 + nap4}
 .param stop={wake4 + run}
-.csparam stop={stop}
-.csparam sleep1={sleep1}
+.csparam enable={enable} wake1={wake1} wake2={wake2} wake3={wake3} wake4={wake4}
+.csparam sleep1={sleep1} sleep2={sleep2} sleep3={sleep3} sleep4={sleep4} stop={stop}
 
 * SUPPLIES AND ENABLE
 vvddio vddio 0 pwl(0 0 2u {vdd})
@@ -51,7 +51,14 @@ echo "iddio_ua = $&iddio_ua"
 meas tran vreg_peak_v max v(xdut.xmacro.vreg)
 
 * SETTLING RECORD
-* The post script cuts one record for each enable edge from this file.
+* The post script cuts one record for each enable edge, from the edge to the next sleep, and holds
+* each record's final value to the first wake's. The windows go to a file so that the post script
+* takes them from the timing above.
 wrdata wake_vref.txt v(vref)
+echo "window $&enable $&sleep1" > wake_windows.txt
+echo "window $&wake1 $&sleep2" >> wake_windows.txt
+echo "window $&wake2 $&sleep3" >> wake_windows.txt
+echo "window $&wake3 $&sleep4" >> wake_windows.txt
+echo "window $&wake4 $&stop" >> wake_windows.txt
 .endc
 .end

@@ -137,6 +137,114 @@ def test_settle_without_edge_fails(tmp_path):
     assert done.returncode != 0 and "needs an --edge" in done.stderr
 
 
+def wakes_to(second_level):
+    """two_wakes with the second wake settling at second_level instead of 0.8 V."""
+    time, signal = two_wakes()
+    after = np.clip(time - 42e-6, 0, None)
+    second = second_level + (0.5 - second_level) * np.exp(-after / 2e-6)
+    return time, np.where(time < 42e-6, signal, second)
+
+
+def write_windows(path, *windows):
+    path.write_text("".join(f"window {edge:.9g} {end:.9g}\n" for edge, end in windows))
+
+
+def test_settle_window_file_known_answer(tmp_path):
+    write_transient(tmp_path / "vref.txt", *two_wakes())
+    write_windows(tmp_path / "windows.txt", (20e-6, 40e-6), (42e-6, 80e-6))
+    done = run_measure(tmp_path, "settle", "vref.txt", "--window-file", "windows.txt", "--agree", "1e-3")
+    assert done.returncode == 0, done.stderr
+    found = [float(value) for value in re.findall(r"(?m)^settle_us = (\S+)$", done.stdout)]
+    assert found == pytest.approx([math.log(800), 2 * math.log(300)], abs=0.02)
+
+
+def test_settle_returns_final_value(tmp_path):
+    write_transient(tmp_path / "vref.txt", *wakes_to(0.7962))
+    microseconds, final = measure.settle(tmp_path / "vref.txt", 42e-6, end=80e-6)
+    assert final == pytest.approx(0.7962, abs=1e-6)
+    assert microseconds == pytest.approx(2 * math.log(296.2), abs=0.02)
+
+
+@pytest.mark.parametrize("level", [0.7985, 0.8015, 0.0])
+def test_settle_refuses_a_wake_at_another_level(tmp_path, level):
+    # The second wake settles cleanly, 1.5 mV low, 1.5 mV high or dead.
+    write_transient(tmp_path / "vref.txt", *wakes_to(level))
+    write_windows(tmp_path / "windows.txt", (20e-6, 40e-6), (42e-6, 80e-6))
+    alone = run_measure(tmp_path, "settle", "vref.txt", "--window-file", "windows.txt")
+    assert alone.returncode == 0, alone.stderr
+    done = run_measure(tmp_path, "settle", "vref.txt", "--window-file", "windows.txt", "--agree", "1e-3")
+    assert done.returncode != 0
+    assert "from the first wake's" in done.stderr
+    assert "=" not in done.stdout
+
+
+@pytest.mark.parametrize("level", [0.7995, 0.8005])
+def test_settle_accepts_a_wake_within_tolerance(tmp_path, level):
+    write_transient(tmp_path / "vref.txt", *wakes_to(level))
+    write_windows(tmp_path / "windows.txt", (20e-6, 40e-6), (42e-6, 80e-6))
+    done = run_measure(tmp_path, "settle", "vref.txt", "--window-file", "windows.txt", "--agree", "1e-3")
+    assert done.returncode == 0, done.stderr
+
+
+def test_finals_held_to_the_earliest_edge_in_either_order():
+    measure.check_finals([(20e-6, 40e-6), (42e-6, 80e-6)], [0.8000, 0.8008], 1e-3)
+    measure.check_finals([(42e-6, 80e-6), (20e-6, 40e-6)], [0.8008, 0.8000], 1e-3)
+    # Against the later wake the third final would pass, against the first it must not.
+    windows = [(90e-6, 99e-6), (20e-6, 40e-6), (42e-6, 80e-6)]
+    with pytest.raises(MeasureError, match="from 90e-05 s|from 9e-05 s"):
+        measure.check_finals(windows, [0.8014, 0.8000, 0.8008], 1e-3)
+    with pytest.raises(MeasureError, match="0.798800 V"):
+        measure.check_finals([(20e-6, 40e-6), (42e-6, 80e-6)], [0.8000, 0.7988], 1e-3)
+
+
+def test_settle_agree_needs_positive_tolerance(tmp_path):
+    write_transient(tmp_path / "vref.txt", *two_wakes())
+    write_windows(tmp_path / "windows.txt", (20e-6, 40e-6), (42e-6, 80e-6))
+    done = run_measure(tmp_path, "settle", "vref.txt", "--window-file", "windows.txt", "--agree", "0")
+    assert done.returncode != 0 and "positive" in done.stderr
+    assert "=" not in done.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no windows"),
+    ("window 20e-6 40e-6\nwindow 42e-6\n", "not a line"),
+    ("window 20e-6 40e-6\nwindow 42e-6 8O e-6\n", "not a line"),
+    ("window 20e-6 40e-6\nwindow 42e-6 8Oe-6\n", "not a line"),
+    ("edge 20e-6 40e-6\n", "not a line"),
+    ("window 40e-6 20e-6\n", "empty or negative"),
+    ("window 20e-6 nan\n", "empty or negative"),
+    ("window 20e-6 45e-6\nwindow 42e-6 80e-6\n", "before the last one ends"),
+])
+def test_window_file_refuses_garbled_lines(tmp_path, text, message):
+    (tmp_path / "windows.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_windows(tmp_path / "windows.txt")
+
+
+def test_settle_refuses_missing_or_garbled_window_file(tmp_path):
+    write_transient(tmp_path / "vref.txt", *two_wakes())
+    done = run_measure(tmp_path, "settle", "vref.txt", "--window-file", "windows.txt", "--agree", "1e-3")
+    assert done.returncode != 0 and "wrote no windows" in done.stderr
+    assert "=" not in done.stdout
+    (tmp_path / "windows.txt").write_text("window 20e-6 40e-6\nwindow 42e-6 garbled\n")
+    done = run_measure(tmp_path, "settle", "vref.txt", "--window-file", "windows.txt", "--agree", "1e-3")
+    assert done.returncode != 0 and "not a line" in done.stderr
+    assert "=" not in done.stdout
+
+
+def test_window_file_of_ngspice_echo(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    deck = tmp_path / "windows.sp"
+    deck.write_text("window echo\n.param enable=10u run=30u nap=0.05u\n.param sleep={enable + run} wake={sleep + nap}\n"
+                    ".param stop={wake + run}\n.csparam enable={enable} sleep={sleep} wake={wake} stop={stop}\n"
+                    "r1 a 0 1k\nv1 a 0 1\n.control\necho \"window $&enable $&sleep\" > windows.txt\n"
+                    "echo \"window $&wake $&stop\" >> windows.txt\n.endc\n.end\n")
+    subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True)
+    windows = measure.read_windows(tmp_path / "windows.txt")
+    assert np.array(windows) == pytest.approx(np.array([[10e-6, 40e-6], [40.05e-6, 70.05e-6]]), rel=1e-9)
+
+
 def test_settle_reads_wrdata_of_ngspice(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not installed"
@@ -438,18 +546,27 @@ def test_box_drift_refuses_bad_input(temperatures, values, reference):
 
 # DRIFT TABLE OF THE COMMAND BENCHES
 
-def write_sweep_log(folder, codes, vref, skip=None, repeat=None):
-    """A sweep log as ngspice prints it, with vref(temperature, code) at every point."""
+def write_sweep_log(folder, codes, vref, skip=None, repeat=None, retry=None, change=1e-6):
+    """Sweep and retry logs as ngspice prints them, with vref(temperature, code) at every operating point,
+    and retry(temperature, code) at the proof point and at every point off the running state."""
+    retry = retry or vref
+    proof = drift.proof_point(codes)
     lines = ["Circuit: arlumo drift over temperature", "Note: Simulation executed from .control section"]
+    retries = ["Circuit: arlumo drift points by transient"]
     for temperature in drift.SWEEP_TEMPERATURES:
         for code in codes:
             if (temperature, code) == skip:
                 continue
+            value = vref(temperature, code)
             lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", f"point {temperature} {code}",
-                      f"value = {vref(temperature, code):.10e}"]
+                      f"value = {value:.10e}"]
             if (temperature, code) == repeat:
                 lines += lines[-2:]
+            if (temperature, code) == proof or not drift.RUNNING[0] <= value <= drift.RUNNING[1]:
+                retries += ["Operating point simulation skipped by 'uic',", f"retried {temperature} {code}",
+                            f"value = {retry(temperature, code):.10e}", f"change = {change:.10e}"]
     (folder / "sweep.log").write_text("\n".join(lines) + "\n")
+    (folder / "retry.log").write_text("\n".join(retries) + "\n")
 
 
 def bowed(temperature, code=8):
@@ -462,7 +579,8 @@ def anchors_of(vref):
 
 def test_drift_table_known_answer(tmp_path):
     write_sweep_log(tmp_path, [3, 8], bowed)
-    table = drift.drift_table(tmp_path, anchors_of(bowed), [3, 8])
+    table, retried = drift.drift_table(tmp_path, anchors_of(bowed), [3, 8])
+    assert retried == 0
     reference, values, ppm = table[3]
     assert reference == pytest.approx(bowed(27, 3))
     assert len(values) == 34
@@ -478,9 +596,56 @@ def test_best_code_in_either_order():
 
 
 def test_drift_table_refuses_zero_current_state(tmp_path):
+    # The retry lands on the zero-current state too, so the state is really wrong.
     write_sweep_log(tmp_path, [0], lambda t, c: 1e-8 if t == 125 else bowed(t, c))
     with pytest.raises(drift.BenchError, match="code 0 at 125 C: vref is 0.0000 V, off the running state"):
         drift.drift_table(tmp_path, {}, [0])
+
+
+def test_drift_table_takes_retry_of_a_lost_point(tmp_path):
+    lost = lambda t, c: 1e-8 if (t, c) in ((115, 8), (-40, 3)) else bowed(t, c)
+    write_sweep_log(tmp_path, [3, 8], lost, retry=lambda t, c: bowed(t, c) + 10e-6)
+    table, retried = drift.drift_table(tmp_path, anchors_of(bowed), [3, 8])
+    assert retried == 2
+    assert table[8][1][list(drift.TEMPERATURES).index(115)] == pytest.approx(bowed(115) + 10e-6, abs=1e-12)
+    assert table[3][1][0] == pytest.approx(bowed(-40, 3) + 10e-6, abs=1e-12)
+    # The proof point keeps its operating point.
+    assert table[8][1][list(drift.TEMPERATURES).index(75)] == pytest.approx(bowed(75), abs=1e-12)
+
+
+def test_drift_table_refuses_retry_out_of_step(tmp_path):
+    write_sweep_log(tmp_path, [8], lambda t, c: 1e-8 if t == 115 else bowed(t, c))
+    text = (tmp_path / "retry.log").read_text()
+    (tmp_path / "retry.log").write_text(text.replace("retried 115 8", "retried 110 8"))
+    with pytest.raises(drift.BenchError, match="110 C, code 8 has a retry"):
+        drift.drift_table(tmp_path, anchors_of(bowed), [8])
+    (tmp_path / "retry.log").write_text(text.replace("retried 75 8", "skipped 75 8"))
+    with pytest.raises(drift.BenchError, match="75 C, code 8 has no retry"):
+        drift.drift_table(tmp_path, anchors_of(bowed), [8])
+    (tmp_path / "retry.log").write_text(text.replace("change = ", "chance = ", 1))
+    with pytest.raises(drift.BenchError, match="no readable value and change"):
+        drift.drift_table(tmp_path, anchors_of(bowed), [8])
+    (tmp_path / "retry.log").write_text(text + "point 75 8\nvalue = 0.8\n")
+    with pytest.raises(drift.BenchError, match="logs are mixed"):
+        drift.drift_table(tmp_path, anchors_of(bowed), [8])
+    (tmp_path / "retry.log").unlink()
+    with pytest.raises(drift.BenchError, match="retry.log is missing"):
+        drift.drift_table(tmp_path, anchors_of(bowed), [8])
+
+
+def test_drift_table_refuses_unsettled_retry(tmp_path):
+    write_sweep_log(tmp_path, [8], lambda t, c: 1e-8 if t == 115 else bowed(t, c), change=25e-6)
+    with pytest.raises(drift.BenchError, match="still moves 25 uV"):
+        drift.drift_table(tmp_path, anchors_of(bowed), [8])
+
+
+@pytest.mark.parametrize("error", [0.6e-3, -0.6e-3])
+def test_drift_table_refuses_proof_on_another_state(tmp_path, error):
+    write_sweep_log(tmp_path, [8], bowed, retry=lambda t, c: bowed(t, c) + error)
+    with pytest.raises(drift.BenchError, match="proof point .* not one state"):
+        drift.drift_table(tmp_path, anchors_of(bowed), [8])
+    write_sweep_log(tmp_path, [8], bowed, retry=lambda t, c: bowed(t, c) + error / 2)
+    drift.drift_table(tmp_path, anchors_of(bowed), [8])
 
 
 def test_drift_table_refuses_a_jump_between_states(tmp_path):
@@ -537,7 +702,7 @@ def test_anchor_reads_last_point_of_node_voltages(tmp_path):
     write_raw(tmp_path / "a.raw", ANCHOR_NAMES, [[29e-6, 0.7, 1.7, -2e-5, 3.3, 0.1, 0.0, 1.8],
                                                  [30e-6, 0.8, 1.8, -3e-5, 3.3, 0.2, 1.8, 1.8]])
     nodes = drift.read_anchor(tmp_path / "a.raw")
-    assert nodes == {"vref": 0.8, "xdut.xmacro.vreg": 1.8}
+    assert nodes == {"vref": 0.8, "xdut.xmacro.vreg": 1.8, "xdut.xmacro.xcore.xstring.bar3": 1.8}
 
 
 def test_anchor_refuses_cut_or_garbled_raw(tmp_path):
@@ -570,6 +735,41 @@ def test_nodesets_run_through_every_anchor():
     assert nodeset_value(line, 125) == pytest.approx(0.83)
     assert nodeset_value(line, 76) == pytest.approx(0.815)
     assert nodeset_value(line, -6.5) == pytest.approx(0.795)
+
+
+def test_string_has_initial_conditions_and_no_nodesets():
+    anchors = {t: {"vref": 0.8, "xdut.xmacro.xcore.xstring.bar3": 1.8} for t in drift.ANCHORS}
+    assert "xstring" not in drift.nodeset_lines(anchors)
+    assert ".ic v(xdut.xmacro.xcore.xstring.bar3)=" in drift.initial_lines(anchors)
+
+
+def initial_value(line, tguess):
+    expression = re.fullmatch(r"\.ic v\(vref\)=\{(.*)\}", line)[1]
+    python = re.sub(r"(\S+) \? (\S+) : ", r"\2 if \1 else ", expression.replace("tguess < ", "tguess<"))
+    return eval(python, {"tguess": tguess})
+
+
+def test_retry_starts_from_the_nearest_anchor():
+    anchors = {-40: {"vref": 0.79}, 27: {"vref": 0.80}, 125: {"vref": 0.83}}
+    line = next(line for line in drift.initial_lines(anchors).splitlines() if line.startswith(".ic v(vref)"))
+    expected = {-40: 0.79, -10: 0.79, -5: 0.80, 27: 0.80, 75: 0.80, 80: 0.83, 115: 0.83, 125: 0.83}
+    for tguess, value in expected.items():
+        assert initial_value(line, tguess) == pytest.approx(value)
+
+
+def test_retry_deck_runs_each_point_from_its_anchor(tmp_path, monkeypatch):
+    monkeypatch.setattr(drift, "kit_cells", lambda run: tmp_path / "kit_cells.spice")
+    anchors = {t: {"vref": 0.8, drift.VREG: 1.8} for t in drift.ANCHORS}
+    run = {"header": tmp_path / "h", "netlist": tmp_path / "n", "dir": tmp_path, "vdd": 3.3, "vccd": 1.8}
+    (tmp_path / "n").write_text("* cells\n")
+    found = {(float(t), c): bowed(t, c) for t in drift.SWEEP_TEMPERATURES for c in (3, 8)}
+    found[(115.0, 3)] = 1e-8
+    points = drift.retry_points(found, [3, 8])
+    assert points == [(75.0, 8), (115.0, 3)]
+    deck = drift.retry_deck(run, anchors, points, "title")
+    assert re.search(r"(?m)^alterparam tguess=75\nreset\noption temp=75\nalter vword dc=8\ndestroy all\ntran .* uic$", deck)
+    assert re.search(r"(?m)^alterparam tguess=115\nreset\noption temp=115\nalter vword dc=3\ndestroy all\ntran .* uic$", deck)
+    assert deck.count(" uic") == 2 and ".ic v(vref)=" in deck
 
 
 def test_rail_check_refuses_a_starved_or_unreleased_rail():
