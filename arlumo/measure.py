@@ -256,7 +256,7 @@ def main(arguments=None):
     settling.add_argument("file")
     settling.add_argument("--edge", type=float, action="append", default=[], help="edge time in seconds, the record running on to its end")
     settling.add_argument("--window", type=float, nargs=2, action="append", default=[], metavar=("EDGE", "END"),
-                        help="edge time and end of its record in seconds; one figure is printed for each window")
+                          help="edge time and end of its record in seconds; one figure is printed for each window")
     settling.add_argument("--window-file", help="file of lines 'window EDGE END' written by the deck, one figure a line")
     settling.add_argument("--agree", type=float, help="largest distance in volts of any final value from the first wake's")
     settling.add_argument("--band", type=float, default=1e-3, help="half width of the band in volts")

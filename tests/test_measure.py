@@ -191,7 +191,7 @@ def test_finals_held_to_the_earliest_edge_in_either_order():
     measure.check_finals([(42e-6, 80e-6), (20e-6, 40e-6)], [0.8008, 0.8000], 1e-3)
     # Against the later wake the third final would pass, against the first it must not.
     windows = [(90e-6, 99e-6), (20e-6, 40e-6), (42e-6, 80e-6)]
-    with pytest.raises(MeasureError, match="from 90e-05 s|from 9e-05 s"):
+    with pytest.raises(MeasureError, match="from 9e-05 s"):
         measure.check_finals(windows, [0.8014, 0.8000, 0.8008], 1e-3)
     with pytest.raises(MeasureError, match="0.798800 V"):
         measure.check_finals([(20e-6, 40e-6), (42e-6, 80e-6)], [0.8000, 0.7988], 1e-3)

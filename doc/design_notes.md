@@ -50,7 +50,7 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C is 2.03 V again
 
 **Trim choice worse than the middle code.** In the first five mismatch samples at tt (tester_trim, schematic) arlumo.trim moved three parts away from code 1000, and each of those drifted more than it would have at code 1000 (32.4 against 12.4 ppm/C at worst). The correction for A1's offset fits these samples, since vref rose 7.0 to 7.8 times the offset in the three samples with the largest offsets. What remains of vref after that correction is taken as a VBE error and turned into code steps, but in these samples it is not one. The row is met in all five samples. The choice from the model, which comes later, has to tell these errors apart.
 
-**String copies could not be observed.** The PTAT and CTAT copies that feed the string cannot match their masters to the 0.25 % that the drift needs without bank gates large enough to slow and starve the core. Tap t1, where the PTAT leg meets the lower leg, now goes to the mux at sel 111 through the same long-channel switch as the other nodes, behind the same break-before-make and precharge. (vref - t1) / (ve1 - ve2) then gives R_P / R1 times the PTAT copy's ratio, and t1 with ve1 and p2mon gives the CTAT copy's. arlumo.trim requires the t1 reading and refuses a PTAT ratio outside 0.3 to 1.5, but its choice does not use t1 yet. At tt atest reads 0.7560 V for t1 against 0.79994 V for vref, and no selection moves vref by more than 0.4 uV (testpin, tt, 27 C, schematic).
+**String copies could not be observed.** The PTAT and CTAT copies that feed the string cannot match their masters to the 0.25 % that the drift needs without bank gates large enough to slow and starve the core. Tap t1, where the PTAT leg meets the lower leg, now goes to the mux at sel 111 through the same long-channel switch as the other nodes, behind the same break-before-make and precharge. (vref - t1) / (ve1 - ve2) then gives R_P / R1 times the PTAT copy's ratio, and t1 with ve1 and p2mon gives the CTAT copy's. arlumo.trim requires the t1 reading and refuses a PTAT ratio outside 0.3 to 1.5, but its choice does not use t1 yet. At tt atest reads 0.7560 V for t1 against 0.79994 V for vref, and no selection moves vref by more than 0.4 uV (testpin, tt, 27 C, schematic). At ff and 125 C t1 reads 0.7413 V, and every selection, t1 included, moves vref by 3.2 to 3.3 uV, so the off switch on t1 adds no leakage that shows (testpin, ff, schematic).
 
 **testpin lost its last two selections to rounding.** With eight selections the walk over all 56 ordered pairs needs a fifth word of twelve digits. floor() of a quotient that should have been whole came out one low, so slots 55 and 56 were driven as 6 and 1 in place of 7 and 0. The deck counted 54 of the 56 pairs and found no make in slot 55 (testpin, tt, schematic). Each quotient now gets 0.05 before floor(), which is safe because no digit exceeds 7.
 
@@ -64,4 +64,4 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C is 2.03 V again
 
 **The wake bench passed a wrong level after a short sleep.** Each window took its final value from its own last 2 %, and vref_v was read in the first wake alone, so a wake that settled dead or at a wrong level after a short sleep still printed a passing settling time. The post line also repeated the deck's edges by hand. The deck now writes its five windows to wake_windows.txt from its own timing parameters, and arlumo.measure holds every window's final value to the first wake's within 1 mV and exits without figures on a miss or on a missing or garbled file. The five final values agree within 0.02 uV at 27, -40 and 125 C (wake, tt, schematic).
 
-**A drift point fell to the zero-current state.** In one mismatch sample at tt the operating point at 115 C landed at vref = 0, and the sample was refused although the circuit runs there. Every point off the running state is now solved again in a second deck by a 20 us transient at its temperature and code, started (uic) from the settled state of the nearest anchor. A retry must move less than 20 uV in its last microsecond and land on the running state, or the sample is refused as before. The point at 75 C and code 1000, the farthest from every anchor, is retried in every run and must agree with its operating point within 0.5 mV, so the retry path runs even when nothing is lost. At tt it gives 0.7998840 V against 0.7998844 V from the operating point, and the retry deck takes about 3 s (drift, tt, schematic, 3.2654 ppm/C at code 1000).
+**A drift point fell to the zero-current state.** In one mismatch sample at tt the operating point at 115 C landed at vref = 0, and the sample was refused although the circuit runs there. Every point off the running state is now solved again in a second deck by a 20 us transient at its temperature and code, started (uic) from the settled state of the nearest anchor. A retry must move less than 20 uV in its last microsecond and land on the running state, or the sample is refused as before. The point at 75 C and code 1000, the farthest from every anchor, is retried in every run and must agree with its operating point within 0.5 mV, so the retry path runs even when nothing is lost. At tt it gives 0.7998840 V against 0.7998844 V from the operating point, and the retry deck takes about 3 s (drift, tt, schematic, 3.2654 ppm/C at code 1000). Over the 20 mismatch samples at tt no point was lost, and the proof point agreed within 0.42 uV in every sample (tester_trim, tt, 20 samples, schematic: 5.5 to 53.7 ppm/C).
