@@ -103,6 +103,7 @@ def main():
     print(f"code = {code}")
     print(f"drift_ppm = {table[code][2]:.4f}")
     print(f"vref_27c_v = {table[code][0]:.6f}")
+    print(f"middle_drift_ppm = {table[ANCHOR_CODE][2]:.4f}")
     print(f"delta_vbe_mv = {(readings['ve1'] - readings['ve2']) * 1e3:.4f}")
     print(f"mismatch_values = {compared}")
     print(f"retried_points = {retried}")
