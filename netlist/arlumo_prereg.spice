@@ -72,6 +72,50 @@ xclamp_open clamp_source isense gate vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.
 xclamp clamp_drain clamp_low clamp_source vddio sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xclamp_enable clamp_drain bias_ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off during the hold, which it would fight
 
+* SLOW BOOST
+* The pass current, copied at 1/190, is compared with its own value of the last half microsecond. The
+* memory has a copy of its own, because an RC on the fast diode feeds the diode from the cap and
+* held the up side on until the pass gate reached vddio and the core died after release. A
+* copy above 1.25 times that memory pulls the gate up and one below two thirds pulls it down.
+* Each side mirrors its excess from a diode into the gate, up to several microamperes, so the
+* gate follows a supply step that the amplifier's tail cannot slew. Pull devices driven rail to
+* rail from the comparison nodes rang by 0.7 V of gate drive after a 100 ns step. At rest both
+* diodes are off and nothing is added to the loop. The rise is also
+* capped at about three times the load through the bias copy in series with the memory, which
+* holds the gate in dropout and limits the pass current as vddio returns. Both sides wait for
+* the arming below, so the start-up's hold, clamp and take-over run as before.
+xboost_sense sensed gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_sensed sensed sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_slope vddio sensed sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 0.2 uA more or less in the fast copy during a 100 ns edge
+xboost_recent_sense recent gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_recent recent recent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_memory_r recent memory vss sky130_fd_pr__res_high_po w=0.35 l=2500 $ about 2.5 MOhm with the cap below, 0.5 us
+xboost_memory_cap memory vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ small, since the copy's own 0.15 uA must charge it
+xboost_memory_copy memory_p memory vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_memory_p memory_p memory_p vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+xboost_limit surge_top ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1.3 l=2 as=0.377 ad=0.377 ps=2.88 pd=2.88 $ 0.65 of the bias
+xboost_up_source surge memory_p surge_top vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.53 l=4 as=0.1537 ad=0.1537 ps=1.96 pd=1.96 $ 1.25 times the memory
+xboost_up_sink surge sensed up_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_floor surge ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeps the up side off with no pass current
+xboost_up_enable up_enable armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_up_diode surge surge vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=12 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_up gate surge vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 57 times the excess
+
+xboost_down_source starve memory_p vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ two thirds of the memory
+xboost_down_sink starve sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_down_diode starve starve vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xboost_down gate starve down_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 76 times the shortfall
+xboost_down_enable down_enable armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* BOOST ARMING
+* The boost arms a few microseconds after isense rises. Armed at once, the up side took the
+* pass current's rise at the take-over for a step and held the gate up until the core died.
+xarm_feed arm_feed ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xarm_switch armed isense arm_feed vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xarm_cap armed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, about 8 us on the bias copy
+xarm_clear armed pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 * WIRING
 cwire_gate gate vss 20f
 cwire_feedback feedback vss 10f
