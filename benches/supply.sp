@@ -150,8 +150,19 @@ foreach case 0 1 2 3 4
       echo "Error: supply: $name, event $&k: the vreg measures failed"
     end
     echo "vreg_peak_v = $&vreg_peak_v"
+
+* The steps' target is a move of vreg by less than 0.15 V either way from its level before the
+* edge, printed without a row.
     if $case = 0
-      echo "vreg_low_v = $&vreg_low_v"
+      let vreg_before = -10
+      meas tran vreg_before avg v(xdut.xmacro.vreg) from=$&before to=$&begin
+      if vreg_before lt -5
+        echo "Error: supply: $name, event $&k: the vreg level before the event was not found"
+      end
+      let vreg_rise_v = vreg_peak_v - vreg_before
+      let vreg_sag_v = vreg_before - vreg_low_v
+      echo "vreg_rise_v = $&vreg_rise_v"
+      echo "vreg_sag_v = $&vreg_sag_v"
     end
 
 * RETURN OF VREF

@@ -100,12 +100,12 @@ xboost_up_sink surge sensed up_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=
 xboost_floor surge ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeps the up side off with no pass current
 xboost_up_enable up_enable armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xboost_up_diode surge surge vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=12 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_up gate surge vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 57 times the excess
+xboost_up gate surge vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 57 times the excess, short for a light surge node
 
 xboost_down_source starve memory_p vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ two thirds of the memory
 xboost_down_sink starve sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xboost_down_diode starve starve vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_down gate starve down_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 76 times the shortfall
+xboost_down gate starve down_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ 23 times the shortfall, short for a light starve node
 xboost_down_enable down_enable armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * BOOST ARMING
