@@ -72,21 +72,17 @@ xclamp_open clamp_source isense gate vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.
 xclamp clamp_drain clamp_low clamp_source vddio sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xclamp_enable clamp_drain bias_ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off during the hold, which it would fight
 
-* SLOW BOOST
-* The pass current, copied at 1/190, is compared with its own value of the last half microsecond. The
-* memory has a copy of its own, because an RC on the fast diode feeds the diode from the cap and
-* held the up side on until the pass gate reached vddio and the core died after release. A
-* copy above 1.25 times that memory pulls the gate up and one below two thirds pulls it down.
-* Each side mirrors its excess from a diode into the gate, up to several microamperes, so the
-* gate follows a supply step that the amplifier's tail cannot slew. Pull devices driven rail to
-* rail from the comparison nodes rang by 0.7 V of gate drive after a 100 ns step. At rest both
-* diodes are off and nothing is added to the loop. The rise is also
-* capped at about three times the load through the bias copy in series with the memory, which
-* holds the gate in dropout and limits the pass current as vddio returns. Both sides wait for
-* the arming below, so the start-up's hold, clamp and take-over run as before.
+* SLEW BOOST
+* A 1/190 copy of the pass current is compared with a copy held for about 0.5 us. Above 1.25
+* times the held value the up side mirrors the excess into the gate, and below two thirds the
+* down side mirrors the shortfall out of it, so the gate follows a supply step that the
+* amplifier's tail cannot slew. Both mirror diodes are off at rest, which keeps the boost out of
+* the loop. The held copy has a sense device of its own, because an RC on the fast diode feeds
+* that diode from its cap and holds the up side on. In dropout the held value is large, and the
+* bias copy in series then caps the up side's threshold near three times the load.
 xboost_sense sensed gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xboost_sensed sensed sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xboost_slope vddio sensed sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 0.2 uA more or less in the fast copy during a 100 ns edge
+xboost_slope vddio sensed sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 0.2 uA in or out of the fast copy on a 0.6 V, 100 ns edge
 xboost_recent_sense recent gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xboost_recent recent recent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xboost_memory_r recent memory vss sky130_fd_pr__res_high_po w=0.35 l=2500 $ about 2.5 MOhm with the cap below, 0.5 us
@@ -109,8 +105,8 @@ xboost_down gate starve down_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5
 xboost_down_enable down_enable armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * BOOST ARMING
-* The boost arms a few microseconds after isense rises. Armed at once, the up side took the
-* pass current's rise at the take-over for a step and held the gate up until the core died.
+* The boost arms about 8 us after isense rises. Armed at once, the up side takes the pass
+* current's rise at the take-over for a supply step and starves the core.
 xarm_feed arm_feed ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xarm_switch armed isense arm_feed vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xarm_cap armed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, about 8 us on the bias copy

@@ -38,6 +38,23 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C is 2.03 V again
 
 **Clamp bias drew 1.5 uA when running.** The first clamp kept its bias copy on in the running state, 1.5 uA more at ff. isense now switches the copy off once the start-up releases.
 
+## Pre-regulator and level shifters
+
+**vreg overstressed on supply steps.** On the supply bench the first pre-regulator let vreg rise by 0.40 V on a 0.6 V step of vddio in 100 ns and sag by 0.36 V on the step back (ff, schematic), and peak at 2.23 V and dip to 1.44 V at tt. The pass gate is held to vreg by the Miller capacitor, and the amplifier's tail (about 0.8 uA) cannot move it by 0.6 V within the edge. A slew boost now compares a 1/190 copy of the pass current with a copy held for about 0.5 us, pulls the gate up when the copy exceeds 1.25 times the held value and down below two thirds of it, and mirrors the excess or shortfall into the gate. A 32 fF capacitor from vddio into the fast copy's diode advances both sides by about 0.2 uA during an edge. With the boost the steps move vreg by at most 0.12 V up and 0.126 V down, counting the swing after each edge (supply bench, tt, ss and ff, schematic), and stab_prereg keeps 59.5 to 63.1 deg.
+
+**Held copy fed from the fast diode.** The first boost took its held value through an RC from the fast copy's own diode. The capacitor then fed that diode while the pass current fell, the up side stayed on, and after the start-up released the gate went to vddio and the core died (private copy of the supply deck, tt, schematic). The held value now has a sense device and diode of its own. Its capacitor is 0.2 pF behind 2.5 MOhm, because 1 pF took 6 us to charge from the copy's 0.15 uA.
+
+**Boost limited the take-over.** Armed at release, the up side treated the rise of the pass current at the take-over as a supply step, vreg fell to 1.2 V and the core died (same private deck). With the pass current gone the held value fell to zero and the up side stayed on. The boost now arms about 8 us after isense rises, on a bias copy into 1 pF, and a small bias copy keeps the up side off when no pass current flows.
+
+**Boost rang.** Pull devices driven rail to rail from the comparison nodes rang the gate drive between 0.39 and 1.48 V after the step up (private deck, tt). A down side with 76 times its shortfall overshot after the step back and took vreg to 2.0 V (supply bench, tt, schematic). Each side now mirrors from a diode on its comparison node, 57 times (up) and 23 times (down).
+
+**Macro stayed on when vccd was lost.** With vccd falling to 0 while running, the pd shifter held its state, and 32.6 uA still flowed 10 us later (supply bench, tt, schematic). Each level shifter now has a detector of its own low rail on vddio, whose force device pulls out_b low once vlow falls below a thick-oxide threshold. For the pd shifter this senses vccd. In the buffer and swap shifters it senses vreg, so they also fall to buffer off when vreg collapses after pd_hv rises. The detector's pull-up sits a diode below vddio with its gate on vlow and draws leakage only while vlow is present. 10 us after the loss the supply current is 4.8 nA at tt, 5.7 nA at ss and 15.7 nA at ff (supply bench, schematic). The macro still wakes at ss, -40 C with vccd at 1.62 V, in 11.08 us as before (wake, schematic).
+
+**Open items.**
+- The boost draws about 1 uA at rest in its comparators and copies (wake, tt: 33.56 uA against 32.6 uA), not nothing.
+- Brown-outs still peak at 2.15, 2.10 and 1.99 V after dips to 2.0, 2.2 and 2.6 V at tt (supply bench, schematic). The up side's cap in dropout, near three times the load, is too loose to hold the pass current as vddio returns. A tighter cap is a pass-current limit, which bound in running at 1.13 times the load (see Start-up).
+- The 10 ms ramp ends with a dead core at ff and 3.6 V, with or without the boost, and peaks at 2.32 V at ss (supply bench, schematic). The start-up's re-arm and supervised hand-over must fix both.
+
 ## Test path
 
 **Mux gates half on after the delay.** The selection delay ended in a plain inverter on its slow RC ramp, which left the node gates after it half on for 0.5 us at ff. Their 75 uA pulled vreg down by 130 mV. The delay now ends in a Schmitt trigger with long input devices, which gives the gates a fast edge and keeps its own current under 3 uA at the trip.
