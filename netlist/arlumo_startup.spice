@@ -96,6 +96,28 @@ xhealth_extra health_extra starved vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 
 xstarved_p starved health vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstarved_n starved health vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
+* BROWN-OUT DETECTOR
+* vddio below about 2.67 V, under the supply range, counts as a starved core. The start-up then
+* re-arms and hands over again once vddio returns, because the pass gate cannot follow a return
+* of 1 V or more in 1 us from dropout without lifting vreg above 1.98 V.
+xdivider_top1 vddio divider1 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ seven units over three, 0.3 of vddio
+xdivider_top2 divider1 divider2 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top3 divider2 divider3 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top4 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top5 divider4 divider5 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top7 divider6 divided vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_bottom1 divided divider8 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_bottom2 divider8 divider9 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_bottom3 divider9 divider_low vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_enable divider_low pd_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ no divider current in power-down
+xbrown_tail brown_tail kick vreg vreg sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ half a PTAT unit
+xbrown_reference brown_mirror vref brown_tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbrown_supply brown divided brown_tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbrown_diode brown_mirror brown_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbrown_load brown brown_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbrown_pull health brown vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ overrides the health copy
+
 * PRESET
 * The amplifiers are preset for 1.4 to 2.6 us after pd falls, while the replicas charge their
 * compensation capacitors, and then close their loops on the follower's rail. The preset ends on
@@ -120,4 +142,5 @@ cwire_run run vss 10f
 cwire_preset preset vss 10f
 cwire_health health vss 5f
 cwire_starved starved vss 10f
+cwire_divided divided vss 10f
 .ends arlumo_startup
