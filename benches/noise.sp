@@ -22,22 +22,22 @@ ctester atest 0 100p
 set num_threads=1
 
 * WAKE-UP
-save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.xmacro.xprereg.gate)
+save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top) v(xdut.xmacro.xcore.r2_top) v(xdut.xmacro.xcore.ctat_gate)
-+ v(xdut.xmacro.xcore.gain_ptat) v(xdut.xmacro.xcore.gain_ctat)
++ v(xdut.gain_ptat) v(xdut.gain_ctat)
 tran 20n 40u
 let last = length(v(vref)) - 1
 let woken_vreg = v(xdut.xmacro.vreg)[last]
 let woken_vref = v(vref)[last]
 let woken_kick = v(xdut.xmacro.kick)[last]
 let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
-let woken_gate = v(xdut.xmacro.xprereg.gate)[last]
+let woken_gate = v(xdut.prereg_gate)[last]
 let woken_ve1 = v(xdut.xmacro.ve1)[last]
 let woken_r1_top = v(xdut.xmacro.r1_top)[last]
 let woken_r2_top = v(xdut.xmacro.xcore.r2_top)[last]
 let woken_ctat_gate = v(xdut.xmacro.xcore.ctat_gate)[last]
-let woken_gain_ptat = v(xdut.xmacro.xcore.gain_ptat)[last]
-let woken_gain_ctat = v(xdut.xmacro.xcore.gain_ctat)[last]
+let woken_gain_ptat = v(xdut.gain_ptat)[last]
+let woken_gain_ctat = v(xdut.gain_ctat)[last]
 if woken_vref lt 0.75 | woken_vref gt 0.85
   echo "Error: noise: the macro did not wake, vref is $&woken_vref V after 40 us"
 end

@@ -6,12 +6,12 @@
 * ss fell into the zero-current state, so the loop nodes are set too.
 .param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
 .nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
-.nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.xmacro.xprereg.gate)={running_gate}
+.nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.prereg_gate)={running_gate}
 .param running_ve1=0.7 running_r1_top=0.7 running_r2_top=0.7 running_ctat_gate=0.6
 .param running_gain_ptat=0.5 running_gain_ctat=0.6
 .nodeset v(xdut.xmacro.ve1)={running_ve1} v(xdut.xmacro.r1_top)={running_r1_top}
 + v(xdut.xmacro.xcore.r2_top)={running_r2_top} v(xdut.xmacro.xcore.ctat_gate)={running_ctat_gate}
-+ v(xdut.xmacro.xcore.gain_ptat)={running_gain_ptat} v(xdut.xmacro.xcore.gain_ctat)={running_gain_ctat}
++ v(xdut.gain_ptat)={running_gain_ptat} v(xdut.gain_ctat)={running_gain_ctat}
 
 * With the default limit of 100 iterations, the operating point at ss and ff falls through
 * dynamic gmin stepping into true gmin stepping, which lands in the zero-current state.

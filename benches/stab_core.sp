@@ -8,15 +8,24 @@ arlumo core stability
 vvddio vddio 0 {vdd}
 vvccd vccd 0 {vccd}
 vpd pd_in 0 dc 0 pwl(0 {vccd} 2u {vccd} 2.002u 0)
-xdut vddio vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo
+xdut vddio vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo_probed
 cvref vref 0 2p
 rtester atest 0 10meg
 ctester atest 0 100p
 
+* PROBED MACRO
+* arlumo with both core loops joined through probes, so that the macro keeps its node names
+.subckt arlumo_probed vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
+xmacro vddio vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
++ amp_ptat gain_ptat amp_ctat gain_ctat prereg_gate prereg_gate atest arlumo_macro
+vprobe_ptat amp_ptat gain_ptat 0
+vprobe_ctat amp_ctat gain_ctat 0
+.ends arlumo_probed
+
 * INJECTION
 * Current into the amplifier side of each probe, zero until its own AC run
-iinject_ptat 0 xdut.xmacro.xcore.amp_ptat dc 0 ac 0
-iinject_ctat 0 xdut.xmacro.xcore.amp_ctat dc 0 ac 0
+iinject_ptat 0 xdut.amp_ptat dc 0 ac 0
+iinject_ctat 0 xdut.amp_ctat dc 0 ac 0
 
 .include running.inc
 
@@ -24,22 +33,22 @@ iinject_ctat 0 xdut.xmacro.xcore.amp_ctat dc 0 ac 0
 set num_threads=1
 
 * WAKE-UP
-save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.xmacro.xprereg.gate)
+save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top) v(xdut.xmacro.xcore.r2_top) v(xdut.xmacro.xcore.ctat_gate)
-+ v(xdut.xmacro.xcore.gain_ptat) v(xdut.xmacro.xcore.gain_ctat)
++ v(xdut.gain_ptat) v(xdut.gain_ctat)
 tran 20n 40u
 let last = length(v(vref)) - 1
 let woken_vreg = v(xdut.xmacro.vreg)[last]
 let woken_vref = v(vref)[last]
 let woken_kick = v(xdut.xmacro.kick)[last]
 let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
-let woken_gate = v(xdut.xmacro.xprereg.gate)[last]
+let woken_gate = v(xdut.prereg_gate)[last]
 let woken_ve1 = v(xdut.xmacro.ve1)[last]
 let woken_r1_top = v(xdut.xmacro.r1_top)[last]
 let woken_r2_top = v(xdut.xmacro.xcore.r2_top)[last]
 let woken_ctat_gate = v(xdut.xmacro.xcore.ctat_gate)[last]
-let woken_gain_ptat = v(xdut.xmacro.xcore.gain_ptat)[last]
-let woken_gain_ctat = v(xdut.xmacro.xcore.gain_ctat)[last]
+let woken_gain_ptat = v(xdut.gain_ptat)[last]
+let woken_gain_ctat = v(xdut.gain_ctat)[last]
 if woken_vref lt 0.75 | woken_vref gt 0.85
   echo "Error: stab_core: the macro did not wake, vref is $&woken_vref V after 40 us"
 end
@@ -57,9 +66,9 @@ alterparam running_gain_ctat=$&woken_gain_ctat
 reset
 
 * OPERATING POINT
-save v(vref) v(xdut.xmacro.vreg) v(xdut.xmacro.xcore.amp_ptat) v(xdut.xmacro.xcore.gain_ptat)
-+ v(xdut.xmacro.xcore.amp_ctat) v(xdut.xmacro.xcore.gain_ctat)
-+ i(v.xdut.xmacro.xcore.vprobe_ptat) i(v.xdut.xmacro.xcore.vprobe_ctat)
+save v(vref) v(xdut.xmacro.vreg) v(xdut.amp_ptat) v(xdut.gain_ptat)
++ v(xdut.amp_ctat) v(xdut.gain_ctat)
++ i(v.xdut.vprobe_ptat) i(v.xdut.vprobe_ctat) v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top)
 op
 let vref_op = v(vref)
 let vreg_op = v(xdut.xmacro.vreg)
@@ -70,22 +79,31 @@ let vreg_op = v(xdut.xmacro.vreg)
 if vref_op lt 0.75 | vref_op gt 0.85 | vreg_op lt 1.7 | vreg_op gt 1.9
   echo "Error: stab_core: the operating point is off the running state (vref $&vref_op V, vreg $&vreg_op V)"
 else
-  alter @v.xdut.xmacro.xcore.vprobe_ptat[acmag]=1
+  alter @v.xdut.vprobe_ptat[acmag]=1
   ac dec 20 1 1g
-  wrdata ptat_voltage.txt v(xdut.xmacro.xcore.amp_ptat) v(xdut.xmacro.xcore.gain_ptat)
-  alter @v.xdut.xmacro.xcore.vprobe_ptat[acmag]=0
+  wrdata ptat_voltage.txt v(xdut.amp_ptat) v(xdut.gain_ptat)
+  * A1's gain at the lowest frequency, from its own output and inputs in this run
+  let a1_input = mag(v(xdut.xmacro.ve1)[0] - v(xdut.xmacro.r1_top)[0])
+  let a1_output = mag(v(xdut.amp_ptat)[0])
+  if a1_input gt 0
+    let a1_gain_db = 20*log10(a1_output/a1_input)
+    echo "a1_gain_db = $&a1_gain_db"
+  else
+    echo "Error: stab_core: A1 sees no input in the PTAT voltage run"
+  end
+  alter @v.xdut.vprobe_ptat[acmag]=0
   alter @iinject_ptat[acmag]=1
   ac dec 20 1 1g
-  wrdata ptat_current.txt i(v.xdut.xmacro.xcore.vprobe_ptat)
+  wrdata ptat_current.txt i(v.xdut.vprobe_ptat)
   alter @iinject_ptat[acmag]=0
 
-  alter @v.xdut.xmacro.xcore.vprobe_ctat[acmag]=1
+  alter @v.xdut.vprobe_ctat[acmag]=1
   ac dec 20 1 1g
-  wrdata ctat_voltage.txt v(xdut.xmacro.xcore.amp_ctat) v(xdut.xmacro.xcore.gain_ctat)
-  alter @v.xdut.xmacro.xcore.vprobe_ctat[acmag]=0
+  wrdata ctat_voltage.txt v(xdut.amp_ctat) v(xdut.gain_ctat)
+  alter @v.xdut.vprobe_ctat[acmag]=0
   alter @iinject_ctat[acmag]=1
   ac dec 20 1 1g
-  wrdata ctat_current.txt i(v.xdut.xmacro.xcore.vprobe_ctat)
+  wrdata ctat_current.txt i(v.xdut.vprobe_ctat)
 end
 .endc
 .end

@@ -8,14 +8,23 @@ arlumo pre-regulator stability
 vvddio vddio 0 {vdd}
 vvccd vccd 0 {vccd}
 vpd pd_in 0 dc 0 pwl(0 {vccd} 2u {vccd} 2.002u 0)
-xdut vddio vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo
+xdut vddio vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo_probed
 cvref vref 0 2p
 rtester atest 0 10meg
 ctester atest 0 100p
 
+* PROBED MACRO
+* arlumo with the pre-regulator's loop joined through the probe, so that the macro keeps its node
+* names
+.subckt arlumo_probed vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
+xmacro vddio vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
++ gain_ptat gain_ptat gain_ctat gain_ctat prereg_amplifier prereg_gate atest arlumo_macro
+vprobe_prereg prereg_amplifier prereg_gate 0
+.ends arlumo_probed
+
 * INJECTION
 * Current into the amplifier side of the probe, zero until the second AC run
-iinject 0 xdut.xmacro.xprereg.amplifier_out dc 0 ac 0
+iinject 0 xdut.prereg_amplifier dc 0 ac 0
 
 .include running.inc
 .include latches.inc
@@ -24,22 +33,22 @@ iinject 0 xdut.xmacro.xprereg.amplifier_out dc 0 ac 0
 set num_threads=1
 
 * WAKE-UP
-save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.xmacro.xprereg.gate)
+save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top) v(xdut.xmacro.xcore.r2_top) v(xdut.xmacro.xcore.ctat_gate)
-+ v(xdut.xmacro.xcore.gain_ptat) v(xdut.xmacro.xcore.gain_ctat)
++ v(xdut.gain_ptat) v(xdut.gain_ctat)
 tran 20n 40u
 let last = length(v(vref)) - 1
 let woken_vreg = v(xdut.xmacro.vreg)[last]
 let woken_vref = v(vref)[last]
 let woken_kick = v(xdut.xmacro.kick)[last]
 let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
-let woken_gate = v(xdut.xmacro.xprereg.gate)[last]
+let woken_gate = v(xdut.prereg_gate)[last]
 let woken_ve1 = v(xdut.xmacro.ve1)[last]
 let woken_r1_top = v(xdut.xmacro.r1_top)[last]
 let woken_r2_top = v(xdut.xmacro.xcore.r2_top)[last]
 let woken_ctat_gate = v(xdut.xmacro.xcore.ctat_gate)[last]
-let woken_gain_ptat = v(xdut.xmacro.xcore.gain_ptat)[last]
-let woken_gain_ctat = v(xdut.xmacro.xcore.gain_ctat)[last]
+let woken_gain_ptat = v(xdut.gain_ptat)[last]
+let woken_gain_ctat = v(xdut.gain_ctat)[last]
 if woken_vref lt 0.75 | woken_vref gt 0.85
   echo "Error: stab_prereg: the macro did not wake, vref is $&woken_vref V after 40 us"
 end
@@ -57,8 +66,8 @@ alterparam running_gain_ctat=$&woken_gain_ctat
 reset
 
 * OPERATING POINT
-save v(vref) v(xdut.xmacro.vreg) v(xdut.xmacro.xprereg.amplifier_out) v(xdut.xmacro.xprereg.gate)
-+ i(v.xdut.xmacro.xprereg.vprobe_amplifier)
+save v(vref) v(xdut.xmacro.vreg) v(xdut.prereg_amplifier) v(xdut.prereg_gate)
++ i(v.xdut.vprobe_prereg)
 op
 let vref_op = v(vref)
 let vreg_op = v(xdut.xmacro.vreg)
@@ -69,13 +78,13 @@ let vreg_op = v(xdut.xmacro.vreg)
 if vref_op lt 0.75 | vref_op gt 0.85 | vreg_op lt 1.7 | vreg_op gt 1.9
   echo "Error: stab_prereg: the operating point is off the running state (vref $&vref_op V, vreg $&vreg_op V)"
 else
-  alter @v.xdut.xmacro.xprereg.vprobe_amplifier[acmag]=1
+  alter @v.xdut.vprobe_prereg[acmag]=1
   ac dec 20 1 1g
-  wrdata prereg_voltage.txt v(xdut.xmacro.xprereg.amplifier_out) v(xdut.xmacro.xprereg.gate)
-  alter @v.xdut.xmacro.xprereg.vprobe_amplifier[acmag]=0
+  wrdata prereg_voltage.txt v(xdut.prereg_amplifier) v(xdut.prereg_gate)
+  alter @v.xdut.vprobe_prereg[acmag]=0
   alter @iinject[acmag]=1
   ac dec 20 1 1g
-  wrdata prereg_current.txt i(v.xdut.xmacro.xprereg.vprobe_amplifier)
+  wrdata prereg_current.txt i(v.xdut.vprobe_prereg)
 end
 .endc
 .end

@@ -12,14 +12,22 @@ arlumo test buffer stability
 vvddio vddio 0 {vdd}
 vvccd vccd 0 {vccd}
 vpd pd_in 0 dc 0 pwl(0 {vccd} 2u {vccd} 2.002u 0)
-xdut vddio vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo
+xdut vddio vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo_probed
 cvref vref 0 2p
 rtester atest 0 {rtester}
 ctester atest 0 {ctester}
 
+* PROBED MACRO
+* arlumo with the buffer's loop joined through the probe, so that the macro keeps its node names
+.subckt arlumo_probed vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
+xmacro vddio vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
++ gain_ptat gain_ptat gain_ctat gain_ctat prereg_gate prereg_gate buffer_out arlumo_macro
+vprobe_buffer buffer_out atest 0
+.ends arlumo_probed
+
 * INJECTION
 * Current into the amplifier side of the probe, zero until the second AC run
-iinject 0 xdut.xmacro.xbuffer.amplifier dc 0 ac 0
+iinject 0 xdut.buffer_out dc 0 ac 0
 
 * RUNNING STATE
 * The core is self-biased and the pass gate is held at vddio until the core's bias exists, so an
@@ -28,7 +36,7 @@ iinject 0 xdut.xmacro.xbuffer.amplifier dc 0 ac 0
 .param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
 .param running_atest=0.8 running_testbuf=2 running_stage=0.5 running_ctat=0.5
 .nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
-.nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.xmacro.xprereg.gate)={running_gate}
+.nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.prereg_gate)={running_gate}
 .nodeset v(atest)={running_atest} v(xdut.xmacro.tin)={running_vref} v(xdut.xmacro.ibias_testbuf)={running_testbuf}
 .nodeset v(xdut.xmacro.xbuffer.stage)={running_stage} v(xdut.xmacro.xcore.ctat_gate)={running_ctat}
 * The level shifters and the buffer's phase gates are latches. An operating point that starts
@@ -47,7 +55,7 @@ iinject 0 xdut.xmacro.xbuffer.amplifier dc 0 ac 0
 set num_threads=1
 
 * WAKE-UP
-save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.xmacro.xprereg.gate)
+save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(atest) v(xdut.xmacro.ibias_testbuf) v(xdut.xmacro.xbuffer.stage) v(xdut.xmacro.xcore.ctat_gate)
 tran 20n 40u
 let last = length(v(vref)) - 1
@@ -55,7 +63,7 @@ let woken_vreg = v(xdut.xmacro.vreg)[last]
 let woken_vref = v(vref)[last]
 let woken_kick = v(xdut.xmacro.kick)[last]
 let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
-let woken_gate = v(xdut.xmacro.xprereg.gate)[last]
+let woken_gate = v(xdut.prereg_gate)[last]
 let woken_atest = v(atest)[last]
 let woken_testbuf = v(xdut.xmacro.ibias_testbuf)[last]
 let woken_stage = v(xdut.xmacro.xbuffer.stage)[last]
@@ -76,8 +84,8 @@ alterparam running_ctat=$&woken_ctat
 * OPEN PIN, THEN TESTER LOAD
 * An open pin is 1e15 ohm and 1 aF. The nodesets come from the loaded wake-up, which differs
 * from the open pin only by the 80 nA that the tester resistor draws.
-save v(vref) v(atest) v(xdut.xmacro.vreg) v(xdut.xmacro.xbuffer.amplifier)
-+ i(v.xdut.xmacro.xbuffer.vprobe_amplifier)
+save v(vref) v(atest) v(xdut.xmacro.vreg) v(xdut.buffer_out)
++ i(v.xdut.vprobe_buffer)
 foreach resistance 1e15 10e6
   if $resistance gt 1e9
     set load = open
@@ -95,13 +103,13 @@ foreach resistance 1e15 10e6
   if vref_op lt 0.75 | vref_op gt 0.85 | vreg_op lt 1.7 | vreg_op gt 1.9 | abs(follow_op) gt 0.02
     echo "Error: stab_testbuf: $load, the operating point is off the running state (vref $&vref_op V, atest - vref $&follow_op V)"
   else
-    alter @v.xdut.xmacro.xbuffer.vprobe_amplifier[acmag]=1
+    alter @v.xdut.vprobe_buffer[acmag]=1
     ac dec 20 1 1g
-    wrdata {$load}_voltage.txt v(xdut.xmacro.xbuffer.amplifier) v(atest)
-    alter @v.xdut.xmacro.xbuffer.vprobe_amplifier[acmag]=0
+    wrdata {$load}_voltage.txt v(xdut.buffer_out) v(atest)
+    alter @v.xdut.vprobe_buffer[acmag]=0
     alter @iinject[acmag]=1
     ac dec 20 1 1g
-    wrdata {$load}_current.txt i(v.xdut.xmacro.xbuffer.vprobe_amplifier)
+    wrdata {$load}_current.txt i(v.xdut.vprobe_buffer)
     alter @iinject[acmag]=0
   end
 end

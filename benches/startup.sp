@@ -14,7 +14,9 @@ vvccd vccd 0 {vccd*vccd_present}
 vpd pd_in 0 0
 
 * MACRO AND LOADS
-xdut vddio vddio_startup vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo_macro
+* The loop ports are joined as in arlumo.
+xdut vddio vddio_startup vccd 0 vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
++ gain_ptat gain_ptat gain_ctat gain_ctat prereg_gate prereg_gate atest arlumo_macro
 cvref vref 0 2p
 rtester atest 0 10meg
 ctester atest 0 100p

@@ -2,16 +2,21 @@
 
 * MACRO
 * The start-up block has its own supply port here so that the startup bench can read its
-* current from a source of its own; arlumo ties that port to vddio.
+* current from a source of its own; arlumo ties that port to vddio. The four loops of the core,
+* the pre-regulator and the test buffer leave the macro as pairs of ports (amplifier side, then
+* the side it drives), which arlumo joins, so that a loop-gain bench can break a loop outside the
+* drawn cells.
 .subckt arlumo_macro vddio vddio_startup vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
++ amp_ptat gain_ptat amp_ctat gain_ctat prereg_amplifier prereg_gate buffer_out
 xlevel_pd pd vccd vddio vss pd_hv pd_hv_b arlumo_lshift
-xcore vreg vss vref ve1 ve2 r1_top p2mon vpre kick preset code3 code2 code1 code0 ibias_prereg ibias_testbuf arlumo_core
-xprereg vddio vss vreg vref ibias_prereg isense pd_hv pd_hv_b preset arlumo_prereg
+xcore vreg vss vref ve1 ve2 r1_top p2mon vpre kick preset code3 code2 code1 code0 ibias_prereg ibias_testbuf
++ amp_ptat gain_ptat amp_ctat gain_ctat arlumo_core
+xprereg vddio vss vreg vref ibias_prereg isense pd_hv pd_hv_b preset prereg_amplifier prereg_gate arlumo_prereg
 xstartup vddio_startup vss vreg vref pd_hv pd_hv_b isense kick preset arlumo_startup
 xmux vreg vss sel2 sel1 sel0 ve1 ve2 p2mon vref r1_top vpre tin bufoff swap_b arlumo_testmux
 xlevel_buffer bufoff vreg vddio vss bufoff_hv bufoff_hv_b arlumo_lshift
 xlevel_swap swap_b vreg vddio vss swap_b_hv swap_hv arlumo_lshift
-xbuffer vddio vss tin atest pd_hv bufoff_hv swap_b_hv ibias_testbuf arlumo_testbuf
+xbuffer vddio vss tin atest pd_hv bufoff_hv swap_b_hv ibias_testbuf buffer_out arlumo_testbuf
 
 * LONG NETS
 * Estimated wire loads between the blocks, 0.1 fF/um of first and second metal.
@@ -26,5 +31,6 @@ cwire_ibias_testbuf ibias_testbuf vss 20f
 .ends arlumo_macro
 
 .subckt arlumo vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
-xmacro vddio vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0 arlumo_macro
+xmacro vddio vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
++ gain_ptat gain_ptat gain_ctat gain_ctat prereg_gate prereg_gate atest arlumo_macro
 .ends arlumo

@@ -92,8 +92,11 @@ cwire_t1 t1 vss 10f
 .ends arlumo_core_string
 
 * CORE
-* The kick port is the PTAT master's gate, from which the start-up sinks its kick current.
+* The kick port is the PTAT master's gate, from which the start-up sinks its kick current. Each
+* amplifier output and its gain device's gate are two ports, joined outside the cell, so that the
+* loop-gain benches can break both loops without a probe inside the drawn core.
 .subckt arlumo_core vreg vss vref ve1 ve2 r1_top p2mon vpre ptat_gate preset code3 code2 code1 code0 ibias_prereg ibias_testbuf
++ amp_ptat gain_ptat amp_ctat gain_ctat
 
 * PNP ARRAY
 * Q1 is two units and Q2 sixteen, each its own instance, so that every unit draws its own mismatch.
@@ -127,14 +130,13 @@ xr1b r1a r1b vss arlumo_core_unit
 xr1c r1b ve2 vss arlumo_core_triple
 
 xamp_ptat ve1 r1_top amp_ptat ptat_gate vreg vss arlumo_amp
-vprobe_ptat amp_ptat gain_ptat 0
 * Each compensation capacitor has a nulling resistor in series. Its zero wins back part of the
 * phase lost at the mirror gate and the leg top, whose poles lie near 1 MHz, just above each
 * loop's crossover. Larger resistors give more margin but lengthen the wake, which is near its
 * limit at -40 C.
 xcomp_ptat comp_ptat vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ dominant pole of the PTAT loop, about 3.2 pF
 xnull_ptat gain_ptat comp_ptat vss arlumo_core_triple $ three units, 21 kOhm, zero near 2.4 MHz
-xgain_ptat ptat_gate gain_ptat vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four times the load's W/L, so its gate sits at the load's level
+xgain_ptat ptat_gate gain_ptat vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four times the load's W/L, so its gate sits within 1 mV of the load's level
 
 * PTAT mirror bank, unit w 5 l 10 at 0.78 uA
 xptat_master1 ptat_gate ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -157,7 +159,6 @@ xptat_replica replica_feed ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=2 a
 * CTAT LOOP
 * A2 holds the top of R2 at ve1, so the leg carries VBE1 / R2, about 1.8 uA at 27 C.
 xamp_ctat ve1 r2_top amp_ctat ptat_gate vreg vss arlumo_amp
-vprobe_ctat amp_ctat gain_ctat 0
 xcomp_ctat comp_ctat vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ dominant pole of the CTAT loop, about 7.2 pF, as its path gain is 10 dB above the PTAT loop's
 xnull_ctat1 gain_ctat null_ctat vss arlumo_core_unit $ two units, 14 kOhm, zero near 1.6 MHz
 xnull_ctat2 null_ctat comp_ctat vss arlumo_core_unit

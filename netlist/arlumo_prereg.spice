@@ -1,4 +1,4 @@
-.subckt arlumo_prereg vddio vss vreg vref ibias isense pd_hv pd_hv_b preset
+.subckt arlumo_prereg vddio vss vreg vref ibias isense pd_hv pd_hv_b preset amplifier_out gate
 
 * BIAS
 * The core sinks its PTAT copy out of ibias; the master is held off in power-down.
@@ -15,7 +15,6 @@ xup_sink up_mirror up_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad
 xup_master up_mirror up_mirror vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xup_out amplifier_out up_mirror vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdown_out amplifier_out down_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-vprobe_amplifier amplifier_out gate 0
 
 * COMPENSATION
 xnulling vreg miller vss sky130_fd_pr__res_high_po w=0.35 l=4

@@ -16,7 +16,7 @@ xnb y b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.
 xn a on b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends arlumo_testbuf_switch
 
-.subckt arlumo_testbuf vddio vss tin atest pd_hv bufoff_hv swap_b_hv ibias
+.subckt arlumo_testbuf vddio vss tin atest pd_hv bufoff_hv swap_b_hv ibias amplifier
 
 * ENABLE
 xenable pd_hv bufoff_hv on vddio vss arlumo_testbuf_nor2
@@ -63,7 +63,6 @@ xdriver amplifier stage vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 as=23.2 ad
 xsource amplifier pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 as=23.2 ad=23.2 ps=160.58 pd=160.58
 xmiller amplifier stage sky130_fd_pr__cap_mim_m3_1 w=75 l=75 $ 11 pF against the input pair's 24 uS
 xstage_off stage off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-vprobe_amplifier amplifier atest 0
 
 * WIRE LOADS
 cwire_tin tin vss 10f
