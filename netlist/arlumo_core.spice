@@ -136,7 +136,7 @@ xamp_ptat ve1 r1_top amp_ptat ptat_gate vreg vss arlumo_amp
 * limit at -40 C.
 xcomp_ptat comp_ptat vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ dominant pole of the PTAT loop, about 3.2 pF
 xnull_ptat gain_ptat comp_ptat vss arlumo_core_triple $ three units, 21 kOhm, zero near 2.4 MHz
-xgain_ptat ptat_gate gain_ptat vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four times the load's W/L, so its gate sits within 1 mV of the load's level
+xgain_ptat ptat_gate gain_ptat vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ four times the load's W/L, so its gate sits at the load's level
 
 * PTAT mirror bank, unit w 5 l 10 at 0.78 uA
 xptat_master1 ptat_gate ptat_gate vreg vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
