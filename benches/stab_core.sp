@@ -82,7 +82,7 @@ else
   alter @v.xdut.vprobe_ptat[acmag]=1
   ac dec 20 1 1g
   wrdata ptat_voltage.txt v(xdut.amp_ptat) v(xdut.gain_ptat)
-  * A1's gain at the lowest frequency, from its own output and inputs in this run
+  * A1's gain at 1 Hz
   let a1_input = mag(v(xdut.xmacro.ve1)[0] - v(xdut.xmacro.r1_top)[0])
   let a1_output = mag(v(xdut.amp_ptat)[0])
   if a1_input gt 0
