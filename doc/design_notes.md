@@ -12,7 +12,7 @@ Each entry is a design failure met while building the macro: what failed, its ca
 
 **Loop-gain operating point on the zero-current state.** With starting values on the supply nodes alone, the stab_core operating point at ss fell through gmin stepping into the zero-current state for one trial of the resistors. The deck caught it and printed an error. It now also starts the loop nodes (ve1, r1_top, r2_top, the mirror gates and gain nodes) from the end of a wake transient.
 
-**A1's offset against the PTAT loop's input capacitance (open).** A1 alone, over 200 fixed-seed mismatch samples in one deck (200 copies, each held by its own feedback at the output level where its load currents balance, tt, 27 C, inputs at 0.64 V), has 2.39 mV of input offset one sigma. The pair and the load share it about equally, because the kit's threshold mismatch is 10.89 mV um for the lvt PMOS pair against 3.36 mV um for the NMOS load, and the load (w 2, l 4) runs at a gm/Id of 18, near the pair's 17, not in strong inversion. At 125 C the load is still at 14.7 with its diode at 0.54 to 0.56 V, and 0.32 V lies across the pair at ff with 0.43 V on its gates, so the present A1 keeps its headroom when hot. Reaching 0.5 mV takes about 1500 um2 on each pair device. A pair of w 200, l 10 with a load of w 10, l 20 gave 0.44 mV, with the load at a gm/Id of 14.8 and its diode at 0.53 V at 125 C, so the pair stays saturated with 0.45 V on its gates. That pair puts 4.2 pF on ve1 and on r1_top, and the PTAT loop then had -54 to -90 deg of margin with the present 3.2 pF (loop gain from the running state, tt, schematic). A 12.8 pF capacitor gave 67 deg, but the macro then never woke (vref 0.45 V after 40 us at tt, stab_core wake-up). After the preset the PTAT bank runs at about a tenth of its current, and A1's tail is one of its units, so A1 slewed its output at 3.5 mV/us. Four tail units left the loop unstable up to 20 pF. A smaller step, a pair of w 30, l 8 and a load of w 3, l 6 on the present capacitor, gave 1.55 mV. It kept 44.8 deg at ff with the three-unit nulling resistor and 47.0 deg with four units, and with four units it slowed the wake at ss and -40 C from 11.08 to 12.44 us. None of these is in the design. A1 needs either an input device with less mismatch per picofarad, or a wake-up that leaves the PTAT bank near its running current, so that a larger compensation capacitor costs no time.
+**A1's offset against the PTAT loop's input capacitance (open).** In five mismatch samples at tt (tester_trim, schematic) the readings of r1_top - ve1 lie between 1.30 and 3.56 mV and vref at 27 C between 0.801 and 0.826 V, about 11 times the reading. A1 alone, over 200 fixed-seed mismatch samples in one deck (200 copies, each held by its own feedback at the output level where its load currents balance, tt, 27 C, inputs at 0.64 V), has 2.39 mV of input offset one sigma. The pair and the load share it about equally, because the kit's threshold mismatch is 10.89 mV um for the lvt PMOS pair against 3.36 mV um for the NMOS load, and the load (w 2, l 4) runs at a gm/Id of 18, near the pair's 17, not in strong inversion. At 125 C the load is still at 14.7 with its diode at 0.54 to 0.56 V, and 0.32 V lies across the pair at ff with 0.43 V on its gates, so the present A1 keeps its headroom when hot. Reaching 0.5 mV takes about 1500 um2 on each pair device. A pair of w 200, l 10 with a load of w 10, l 20 gave 0.44 mV, with the load at a gm/Id of 14.8 and its diode at 0.53 V at 125 C, so the pair stays saturated with 0.45 V on its gates. That pair puts 4.2 pF on ve1 and on r1_top, and the PTAT loop then had -54 to -90 deg of margin with the present 3.2 pF (loop gain from the running state, tt, schematic). A 12.8 pF capacitor gave 67 deg, but the macro then never woke (vref 0.45 V after 40 us at tt, stab_core wake-up). After the preset the PTAT bank runs at about a tenth of its current, and A1's tail is one of its units, so A1 slewed its output at 3.5 mV/us. Four tail units left the loop unstable up to 20 pF. A smaller step, a pair of w 30, l 8 and a load of w 3, l 6 on the present capacitor, gave 1.55 mV. It kept 44.8 deg at ff with the three-unit nulling resistor and 47.0 deg with four units, and with four units it slowed the wake at ss and -40 C from 11.08 to 12.44 us. None of these is in the design. A1 needs either an input device with less mismatch per picofarad, or a wake-up that leaves the PTAT bank near its running current, so that a larger compensation capacitor costs no time.
 
 ## Start-up
 
