@@ -6,3 +6,6 @@
 .nodeset v(xdut.xmacro.xbuffer.normal)={vdd} v(xdut.xmacro.xbuffer.swapped)=0
 .nodeset v(xdut.xmacro.xstartup.run)={vdd} v(xdut.xmacro.xstartup.run_b)=0 v(xdut.xmacro.isense)={vdd}
 .nodeset v(xdut.xmacro.xprereg.bias_ready)={vdd} v(xdut.xmacro.xprereg.up_mirror)={vdd - 1.2}
+* The start-up's health detector sits high and its re-arm paths low once the core runs.
+.nodeset v(xdut.xmacro.xstartup.health)={running_vreg} v(xdut.xmacro.xstartup.timer)={running_vreg}
+.nodeset v(xdut.xmacro.xstartup.starved)=0 v(xdut.xmacro.xstartup.brown)=0 v(xdut.xmacro.xstartup.lost)=0

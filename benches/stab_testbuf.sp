@@ -46,6 +46,9 @@ iinject 0 xdut.buffer_out dc 0 ac 0
 .nodeset v(xdut.xmacro.bufoff_hv)=0 v(xdut.xmacro.bufoff_hv_b)={vdd}
 .nodeset v(xdut.xmacro.swap_b_hv)={sel = 5 ? 0 : vdd} v(xdut.xmacro.swap_hv)={sel = 5 ? vdd : 0}
 .nodeset v(xdut.xmacro.xbuffer.normal)={sel = 5 ? 0 : vdd} v(xdut.xmacro.xbuffer.swapped)={sel = 5 ? vdd : 0}
+.nodeset v(xdut.xmacro.xstartup.run)={vdd} v(xdut.xmacro.xstartup.run_b)=0 v(xdut.xmacro.isense)={vdd}
+.nodeset v(xdut.xmacro.xstartup.health)={running_vreg} v(xdut.xmacro.xstartup.timer)={running_vreg}
+.nodeset v(xdut.xmacro.xstartup.starved)=0 v(xdut.xmacro.xstartup.brown)=0 v(xdut.xmacro.xstartup.lost)=0
 * With the default limit of 100 iterations, the operating point at ss and ff falls through
 * dynamic gmin stepping into true gmin stepping, which lands in the zero-current state.
 .option itl1=1000

@@ -131,8 +131,8 @@ and replace parts of R16 and R17.
        slews its compensation capacitor for about 5 us (11.08 us). After a 0.05 us sleep the switch
        loses against A2 and vreg reaches 2.03 V. The CTAT replica sits 0.06 to 0.1 V low when cold.
      - Serious
-     - Both preset switches are lvt, w 10, l 0.35. The replica's level is not yet made to follow
-       VBE / R2 (open, see the pending list).
+     - Both preset switches are lvt, w 10, l 0.35. The CTAT replica's level still comes from the
+       kick and sits 0.06 to 0.1 V low when cold. The wake rows are met without changing it.
      - wake bench (wake_time, vreg_peak_wake) at every corner and both temperature ends
    * - R16
      - ss, 1 ms vddio ramp. A2 winds up while the core starves on the follower, and at the
@@ -150,25 +150,29 @@ and replace parts of R16 and R17.
      - tt, mismatch. r1_top - ve1 spans several millivolts, mostly from A1's load mirror, and
        reaches vref times 7.5.
      - Serious
-     - A1's load large in area at gm/Id of at least 12 /V (R29), offset at most 0.5 mV one sigma.
+     - Open. A1 alone measures 2.39 mV one sigma over 200 fixed-seed samples, split between pair
+       and load. Sizes that reach 0.5 mV put about 4 pF on ve1 and r1_top, which the PTAT loop and
+       the wake-up cannot take yet (design notes, Core).
      - tester_trim readings, stab_core
    * - R19
      - tt, .noise. 448 uVrms, 81 % of the power from A1's load mirror.
      - Minor
-     - Larger load devices and up to 3 uA more A1 tail. The stretch row gates nothing.
+     - Open, with R18. The stretch row gates nothing.
      - noise bench (noise_stretch)
    * - R20
      - tt, 10 ms ramp, and ss, brown-out to 2.2 V for 20 us. The start-up releases, the core then
        falls to its zero-current state and stays there once vddio returns.
      - Fatal
      - A health detector on vreg re-arms the start-up whenever the core's PTAT current vanishes or
-       vreg falls below the core's need.
+       vreg falls below the core's need, and vddio below about 2.67 V counts as starved.
      - supply bench (10 ms ramp, brown-outs) at every corner
    * - R21
      - vddio from 3.0 to 3.6 V in 100 ns. vreg peaks at 2.25 V at ss, and the step back sags it to
        1.45 V.
      - Fatal
-     - A slew boost of the pre-regulator's amplifier, triggered by the gate's error (R32).
+     - A slew boost of the pre-regulator's amplifier that compares the pass current with a held
+       copy and pulls the gate in proportion to the excess or shortfall (R32). It draws about 1 uA
+       at rest, not nothing.
      - supply bench (steps both ways), stab_prereg
    * - R22
      - Any corner. Each wake window takes its final value from its own end, so a wake that settles
@@ -180,19 +184,22 @@ and replace parts of R16 and R17.
    * - R23
      - tt, vccd lost while the reference runs. pd_hv stays low, 32.6 uA flow and vref moves.
      - Serious
-     - A thick-oxide detector of vccd on vddio forces the shifters to their safe state.
+     - Each level shifter watches its own low rail with a thick-oxide detector on vddio and falls
+       to its safe state when the rail is lost.
      - supply bench, vccd-loss case
    * - R24
      - Zero-volt probe sources sit inside the core, the pre-regulator and the test buffer. LVS
        refuses them.
      - Serious
-     - The loop-gain benches break their loops outside the cells.
+     - Each loop leaves its cell as two ports that the hierarchy joins. The loop-gain benches open
+       the pair in a wrapper of their own and probe between.
      - stab_core, stab_prereg, stab_testbuf
    * - R25
      - tt, one mismatch sample. The drift point at 115 C lands in the zero-current state and the
        sample is refused.
      - Serious
-     - Drift points that cannot leave the running state.
+     - A point that lands off the running state is solved again by a transient from the nearest
+       settled anchor, and one proof point is retried in every run.
      - drift bench, tester_trim
    * - R26
      - ss, no mismatch. arlumo.trim picks 1001 (9.7 ppm/C) where 1000 gives 1.5 ppm/C, and in
@@ -215,7 +222,8 @@ and replace parts of R16 and R17.
      - ff and tt, 125 C. A strong-inversion load leaves A1's pair and output without headroom at an
        input common mode of 0.47 V.
      - Serious
-     - A1's load keeps gm/Id of at least 12 /V and takes its matching from area.
+     - Not seen in simulation: the present load runs at gm/Id of 14.7 to 21 /V, with 0.32 V across
+       the pair at ff and 125 C. A larger load must keep that.
      - stab_core with A1's DC gain at every corner
    * - R30
      - ss, -40 C, first wake. Re-presetting the amplifiers at release opens both loops while the

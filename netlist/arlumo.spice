@@ -11,8 +11,8 @@
 xlevel_pd pd vccd vddio vss pd_hv pd_hv_b arlumo_lshift
 xcore vreg vss vref ve1 ve2 r1_top p2mon t1 vpre kick preset code3 code2 code1 code0 ibias_prereg ibias_testbuf bufoff
 + amp_ptat gain_ptat amp_ctat gain_ctat arlumo_core
-xprereg vddio vss vreg vref ibias_prereg isense pd_hv pd_hv_b preset prereg_amplifier prereg_gate arlumo_prereg
-xstartup vddio_startup vss vreg vref ve1 pd_hv pd_hv_b isense kick preset arlumo_startup
+xprereg vddio vss vreg vref ibias_prereg isense pd_hv pd_hv_b preset prereg_amplifier prereg_gate divided arlumo_prereg
+xstartup vddio_startup vss vreg vref ve1 divided pd_hv pd_hv_b isense kick preset arlumo_startup
 xmux vreg vss sel2 sel1 sel0 ve1 ve2 p2mon vref r1_top t1 vpre tin bufoff swap_b arlumo_testmux
 xlevel_buffer bufoff vreg vddio vss bufoff_hv bufoff_hv_b arlumo_lshift
 xlevel_swap swap_b vreg vddio vss swap_b_hv swap_hv arlumo_lshift

@@ -1,4 +1,4 @@
-.subckt arlumo_prereg vddio vss vreg vref ibias isense pd_hv pd_hv_b preset amplifier_out gate
+.subckt arlumo_prereg vddio vss vreg vref ibias isense pd_hv pd_hv_b preset amplifier_out gate divided
 
 * BIAS
 * The core sinks its PTAT copy out of ibias; the master is held off in power-down.
@@ -90,7 +90,7 @@ xboost_memory_copy memory_p memory vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l
 xboost_memory_p memory_p memory_p vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 xboost_limit surge_top ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1.3 l=2 as=0.377 ad=0.377 ps=2.88 pd=2.88 $ 0.65 of the bias
-xboost_up_source surge memory_p surge_top vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.53 l=4 as=0.1537 ad=0.1537 ps=1.96 pd=1.96 $ 1.25 times the memory
+xboost_up_source surge memory_p surge_top vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.67 l=4 as=0.1943 ad=0.1943 ps=2.24 pd=2.24 $ 1.6 times the memory
 xboost_up_sink surge sensed up_enable vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xboost_floor surge ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeps the up side off with no pass current
 xboost_up_enable up_enable armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -111,7 +111,22 @@ xarm_switch armed isense arm_feed vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 
 xarm_cap armed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, about 8 us on the bias copy
 xarm_clear armed pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
+* SUPPLY DIVIDER
+* 0.3 of vddio for the start-up's brown-out detector, off in power-down.
+xdivider_top1 vddio divider1 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ seven units over three
+xdivider_top2 divider1 divider2 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top3 divider2 divider3 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top4 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top5 divider4 divider5 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_top7 divider6 divided vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_bottom1 divided divider8 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_bottom2 divider8 divider9 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_bottom3 divider9 divider_low vss sky130_fd_pr__res_high_po w=0.35 l=400
+xdivider_enable divider_low pd_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ no divider current in power-down
+
 * WIRING
 cwire_gate gate vss 20f
 cwire_feedback feedback vss 10f
+cwire_divided divided vss 10f
 .ends arlumo_prereg

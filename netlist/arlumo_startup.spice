@@ -1,4 +1,4 @@
-.subckt arlumo_startup vddio vss vreg vref ve1 pd_hv pd_hv_b isense kick preset
+.subckt arlumo_startup vddio vss vreg vref ve1 divided pd_hv pd_hv_b isense kick preset
 
 * BIAS
 * Runs only while pd is low and the latch has not released.
@@ -79,6 +79,17 @@ xset_health set_low health vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.5
 * the preset. The set path above is disabled meanwhile, so the two never fight.
 xrearm run starved vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ overrides the latch's pull-up from a gate near 1.2 V at ss, -40 C
 
+* VREG LOST
+* A core that dies after release takes vreg down with it, and the health detector then has no
+* supply left to act. lost rises from vddio once vreg falls below a thick-oxide threshold and
+* clears the latch. The pull-up's gate is on vreg and two diodes sit above it, so with vreg
+* present each device has at most 0.6 V of drive and only leakage flows.
+xlost_diode1 lost_top1 lost_top1 vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlost_diode2 lost_top2 lost_top2 lost_top1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlost_pull lost vreg lost_top2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlost_sense lost vreg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrearm_lost run lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
 * HEALTH DETECTOR ON VREG
 * health is high while the core's PTAT current flows and vreg stands about one lvt threshold
 * above ve1, the headroom of each core amplifier's input pair. The PTAT copy must beat a sink of
@@ -97,20 +108,10 @@ xstarved_p starved health vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12
 xstarved_n starved health vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * BROWN-OUT DETECTOR
-* vddio below about 2.67 V, under the supply range, counts as a starved core. The start-up then
-* re-arms and hands over again once vddio returns, because the pass gate cannot follow a return
-* of 1 V or more in 1 us from dropout without lifting vreg above 1.98 V.
-xdivider_top1 vddio divider1 vss sky130_fd_pr__res_high_po w=0.35 l=400 $ seven units over three, 0.3 of vddio
-xdivider_top2 divider1 divider2 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xdivider_top3 divider2 divider3 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xdivider_top4 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xdivider_top5 divider4 divider5 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xdivider_top6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xdivider_top7 divider6 divided vss sky130_fd_pr__res_high_po w=0.35 l=400
-xdivider_bottom1 divided divider8 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xdivider_bottom2 divider8 divider9 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xdivider_bottom3 divider9 divider_low vss sky130_fd_pr__res_high_po w=0.35 l=400
-xdivider_enable divider_low pd_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ no divider current in power-down
+* vddio below about 2.67 V (divided, 0.3 of vddio, from the pre-regulator), under the supply
+* range, counts as a starved core. The start-up then re-arms and hands over again once vddio
+* returns, because the pass gate cannot follow a return of 1 V or more in 1 us from dropout
+* without lifting vreg above 1.98 V.
 xbrown_tail brown_tail kick vreg vreg sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ half a PTAT unit
 xbrown_reference brown_mirror vref brown_tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbrown_supply brown divided brown_tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -141,6 +142,6 @@ cwire_follower_gate follower_gate vss 10f
 cwire_run run vss 10f
 cwire_preset preset vss 10f
 cwire_health health vss 5f
+cwire_lost lost vss 2f
 cwire_starved starved vss 10f
-cwire_divided divided vss 10f
 .ends arlumo_startup
