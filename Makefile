@@ -2,6 +2,8 @@ CORNER ?= tt
 TEMP ?= 27
 CODE ?= 1000
 SAMPLES ?= 1
+SEED ?=
+JOBS ?= 2
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
@@ -25,7 +27,7 @@ bench: setup
 	signoff sim signoff/arlumo.toml wake --corner $(CORNER) --at temp=$(TEMP) --at code=$$((2#$(CODE)))
 
 tester-trim: setup
-	signoff sim signoff/arlumo.toml tester_trim --corner tt --samples $(SAMPLES)
+	signoff sim signoff/arlumo.toml tester_trim --corner tt --samples $(SAMPLES) $(if $(SEED),--seed $(SEED)) -j $(JOBS) --out build/tester-trim
 
 # TESTS
 test: pytest signoff pending
