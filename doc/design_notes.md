@@ -50,6 +50,14 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 
 **Squarer well junctions shifted vref by 33 mV.** The kit's p-well to deep n-well diode, placed for each of the squarer's isolated wells, drew 3 to 260 nA reverse current in the running circuit at tt and 27 C (about 1.5 pA in a deck of the diode alone at the same bias), which pulled vref to 0.767 V and kept the pre-regulator from taking over (private wake run, schematic). The wells are now estimated as 80 fF each to vreg, capacitance only, until the extracted core carries its own junctions.
 
+**Early release on a slow ramp left the core dead.** In the full sign-off run after the health detector went in, the 1 ms ramp at ff and 125 C (startup bench) and the 10 ms ramp at tt (supply bench) ended with vref at 0. At ff the pre-regulator took over near vddio = 2.2 V, where vref was still 0.57 V (the brown-out detector compares against vref, so it cannot see a low supply before vref settles). vreg then collapsed to 0.4 V within 20 us of the release, faster than the health detector on vreg could act. A thick-oxide detector on vddio now watches vreg and clears the latch once vreg falls below a thick threshold, and the start-up wakes the core again when vddio is higher. Its pull-up sits under two diodes, so with vreg present only leakage flows (startup idle current 3.3 nA at ff, startup bench, schematic). The startup bench then passes at ff with a vreg peak of 1.84 V.
+
+**Brown-out divider counted as start-up current.** The first brown-out detector had its 3.6 MOhm divider inside the start-up block, and the startup bench read 700 to 965 nA of idle current at ff (limit 20 nA). The divider now sits in the pre-regulator, switched off in power-down, and only its tap goes to the start-up's comparator.
+
+**Slew boost killed a mismatch sample.** In the 20-sample tester_trim run (sample 4 at tt, signoff run, schematic) the boost armed 8 us after release and its up side pulled the pass gate up at rest, so vreg fell from 1.89 to 1.2 V, the start-up re-armed and the macro then cycled without releasing, about 4 us a cycle. The boost's copies run near 0.15 uA in w 0.42, l 4 thick-oxide devices, deep in weak inversion, so their threshold mismatch counts at about 25 /V and the 1.25 times threshold of the up side was within reach of one sample. Doubling every boost device in width and length kept that sample alive but slowed the boost, and the 0.6 V step at ss then lifted vreg by 0.24 V to 2.05 V (supply bench, ss, schematic). The up side's threshold is now 1.6 times the held copy with the original sizes, which keeps sample 4 alive (private rerun of its anchor deck) and gives a vreg peak of 1.94 V on the ss steps (supply bench, schematic). The matching of the boost remains its weak point.
+
+**Loop-gain point of the test buffer fell to the zero-current state.** With the buffer's bias copy switched by the mux's request, stab_testbuf at ss solved its operating point into the zero-current state (signoff run, schematic). The request line and the new latch nodes of the start-up and pre-regulator are now started at their running levels, as in the other small-signal decks.
+
 ## Pre-regulator and level shifters
 
 **vreg overstressed on supply steps.** On the supply bench the first pre-regulator let vreg rise by 0.40 V on a 0.6 V step of vddio in 100 ns and sag by 0.36 V on the step back (ff, schematic), and peak at 2.23 V and dip to 1.44 V at tt. The pass gate is held to vreg by the Miller capacitor, and the amplifier's tail (about 0.8 uA) cannot move it by 0.6 V within the edge. A slew boost now compares a 1/190 copy of the pass current with a copy held for about 0.5 us, pulls the gate up when the copy exceeds 1.25 times the held value and down below two thirds of it, and mirrors the excess or shortfall into the gate. A 32 fF capacitor from vddio into the fast copy's diode advances both sides by about 0.2 uA during an edge. With the boost the steps move vreg by at most 0.12 V up and 0.126 V down, counting the swing after each edge (supply bench, tt, ss and ff, schematic), and stab_prereg keeps 59.5 to 63.1 deg.
