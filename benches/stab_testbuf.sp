@@ -39,9 +39,6 @@ iinject 0 xdut.buffer_out dc 0 ac 0
 .nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.prereg_gate)={running_gate}
 .nodeset v(atest)={running_atest} v(xdut.xmacro.tin)={running_vref} v(xdut.xmacro.ibias_testbuf)={running_testbuf}
 .nodeset v(xdut.xmacro.xbuffer.stage)={running_stage} v(xdut.xmacro.xcore.ctat_gate)={running_ctat}
-.param running_ve1=0.7 running_r1_top=0.7 running_r2_top=0.7 running_gain_ptat=0.5 running_gain_ctat=0.6
-.nodeset v(xdut.xmacro.ve1)={running_ve1} v(xdut.xmacro.r1_top)={running_r1_top} v(xdut.xmacro.xcore.r2_top)={running_r2_top}
-+ v(xdut.gain_ptat)={running_gain_ptat} v(xdut.gain_ctat)={running_gain_ctat}
 * The level shifters and the buffer's phase gates are latches. An operating point that starts
 * them undecided can settle the shifters in the power-down state, which drops the core to its
 * zero-current state.
@@ -49,12 +46,6 @@ iinject 0 xdut.buffer_out dc 0 ac 0
 .nodeset v(xdut.xmacro.bufoff_hv)=0 v(xdut.xmacro.bufoff_hv_b)={vdd}
 .nodeset v(xdut.xmacro.swap_b_hv)={sel = 5 ? 0 : vdd} v(xdut.xmacro.swap_hv)={sel = 5 ? vdd : 0}
 .nodeset v(xdut.xmacro.xbuffer.normal)={sel = 5 ? 0 : vdd} v(xdut.xmacro.xbuffer.swapped)={sel = 5 ? vdd : 0}
-.nodeset v(xdut.xmacro.xstartup.run)={vdd} v(xdut.xmacro.xstartup.run_b)=0 v(xdut.xmacro.isense)={vdd}
-.nodeset v(xdut.xmacro.xstartup.health)={running_vreg} v(xdut.xmacro.xstartup.timer)={running_vreg}
-.nodeset v(xdut.xmacro.xstartup.starved)=0 v(xdut.xmacro.xstartup.brown)=0 v(xdut.xmacro.xstartup.lost)=0
-.nodeset v(xdut.xmacro.xprereg.bias_ready)={vdd} v(xdut.xmacro.xprereg.up_mirror)={vdd - 1.2}
-* The mux asks for the buffer, which switches on the buffer's bias copy in the core.
-.nodeset v(xdut.xmacro.bufoff)=0
 * With the default limit of 100 iterations, the operating point at ss and ff falls through
 * dynamic gmin stepping into true gmin stepping, which lands in the zero-current state.
 .option itl1=1000
@@ -66,7 +57,6 @@ set num_threads=1
 * WAKE-UP
 save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(atest) v(xdut.xmacro.ibias_testbuf) v(xdut.xmacro.xbuffer.stage) v(xdut.xmacro.xcore.ctat_gate)
-+ v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top) v(xdut.xmacro.xcore.r2_top) v(xdut.gain_ptat) v(xdut.gain_ctat)
 tran 20n 40u
 let last = length(v(vref)) - 1
 let woken_vreg = v(xdut.xmacro.vreg)[last]
@@ -78,11 +68,6 @@ let woken_atest = v(atest)[last]
 let woken_testbuf = v(xdut.xmacro.ibias_testbuf)[last]
 let woken_stage = v(xdut.xmacro.xbuffer.stage)[last]
 let woken_ctat = v(xdut.xmacro.xcore.ctat_gate)[last]
-let woken_ve1 = v(xdut.xmacro.ve1)[last]
-let woken_r1_top = v(xdut.xmacro.r1_top)[last]
-let woken_r2_top = v(xdut.xmacro.xcore.r2_top)[last]
-let woken_gain_ptat = v(xdut.gain_ptat)[last]
-let woken_gain_ctat = v(xdut.gain_ctat)[last]
 if woken_vref lt 0.75 | woken_vref gt 0.85
   echo "Error: stab_testbuf: the macro did not wake, vref is $&woken_vref V after 40 us"
 end
@@ -95,11 +80,6 @@ alterparam running_atest=$&woken_atest
 alterparam running_testbuf=$&woken_testbuf
 alterparam running_stage=$&woken_stage
 alterparam running_ctat=$&woken_ctat
-alterparam running_ve1=$&woken_ve1
-alterparam running_r1_top=$&woken_r1_top
-alterparam running_r2_top=$&woken_r2_top
-alterparam running_gain_ptat=$&woken_gain_ptat
-alterparam running_gain_ctat=$&woken_gain_ctat
 
 * OPEN PIN, THEN TESTER LOAD
 * An open pin is 1e15 ohm and 1 aF. The nodesets come from the loaded wake-up, which differs

@@ -15,9 +15,11 @@ leg.
 
 ```
  vddio (3.0-3.6 V)
-   |-- arlumo_startup --- follower feed of vreg, kick, preset --------+
-   |-- arlumo_prereg ---- vreg (1.8 V = 2.25 x vref) --------------+  |
-   |-- arlumo_lshift x3 (pd, buffer off, buffer swap)              |  |
+   |-- arlumo_startup --- follower feed of vreg, kick, preset, -------+
+   |                      health and brown-out re-arm                 |
+   |-- arlumo_prereg ---- vreg (1.8 V = 2.25 x vref), slew boost --+  |
+   |-- arlumo_lshift x3 (pd, buffer off, buffer swap), each safe   |  |
+   |                    when its low rail is lost                  |  |
    |-- arlumo_testbuf -----------------------------------> atest   v  v
    |        ^ tin                                        arlumo_core (drawn later)
    |   arlumo_testmux <- ve1, ve2, p2mon, vref, r1_top, t1  PTAT loop, CTAT loop,
@@ -107,6 +109,7 @@ every configuration in signoff/, then prints the pending list. Other targets:
 |---|---|
 | `make bench CORNER=ss TEMP=-40 CODE=0110` | wake bench at one corner, temperature and code |
 | `make tester-trim SAMPLES=3` | the first mismatch samples through the tester's trim flow |
+| `make tester-trim SEED=7 SAMPLES=100 JOBS=6` | another draw of mismatch samples, on more cores |
 
 ## Layout of the repository
 

@@ -102,3 +102,10 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 **The wake bench passed a wrong level after a short sleep.** Each window took its final value from its own last 2 %, and vref_v was read in the first wake alone, so a wake that settled dead or at a wrong level after a short sleep still printed a passing settling time. The post line also repeated the deck's edges by hand. The deck now writes its five windows to wake_windows.txt from its own timing parameters, and arlumo.measure holds every window's final value to the first wake's within 1 mV and exits without figures on a miss or on a missing or garbled file. The five final values agree within 0.02 uV at 27, -40 and 125 C (wake, tt, schematic).
 
 **A drift point fell to the zero-current state.** In one mismatch sample at tt the operating point at 115 C landed at vref = 0, and the sample was refused although the circuit runs there. Every point off the running state is now solved again in a second deck by a 20 us transient at its temperature and code, started (uic) from the settled state of the nearest anchor. A retry must move less than 20 uV in its last microsecond and land on the running state, or the sample is refused as before. The point at 75 C and code 1000, the farthest from every anchor, is retried in every run and must agree with its operating point within 0.5 mV, so the retry path runs even when nothing is lost. At tt it gives 0.7998840 V against 0.7998844 V from the operating point, and the retry deck takes about 3 s (drift, tt, schematic, 3.2654 ppm/C at code 1000). Over the 20 mismatch samples at tt no point was lost, and the proof point agreed within 0.42 uV in every sample (tester_trim, tt, 20 samples, schematic: 5.5 to 53.7 ppm/C).
+
+**Test buffer's loop-gain point lost at ss (open).** Once the start-up's health, brown-out and vreg-lost detectors and the pre-regulator's boost were in, the operating point of stab_testbuf failed to converge from its nodesets and fell back to a transient operating point, which lands in the zero-current state (signoff sim, schematic). The deck as it was passes at tt and ff and fails at ss. Four attempts were made, each run at tt, ss and ff or on copies of the failing decks, and none is in the bench.
+- Nodesets on the core's loop nodes, the start-up's new nodes and the pre-regulator's hold: ss still failed.
+- The same without the deck's shunt option (rshunt of 1e12): ss passed, and tt then failed.
+- A nodeset holding the boost disarmed: tt and ff failed, ss passed, and moving the line within the deck changed which corners passed.
+- A retry of the operating point with the vreg nodeset moved by 1 % either way: ss still failed.
+The buffer itself did not change, and the margins at tt and ff are unchanged. The row stays on the pending list. A deck that takes every nodeset from the settled transient, as the drift bench does, is the likely fix.
