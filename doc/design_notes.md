@@ -56,8 +56,6 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 
 **Slew boost killed a mismatch sample.** In the 20-sample tester_trim run (sample 4 at tt, signoff run, schematic) the boost armed 8 us after release and its up side pulled the pass gate up at rest, so vreg fell from 1.89 to 1.2 V, the start-up re-armed and the macro then cycled without releasing, about 4 us a cycle. The boost's copies run near 0.15 uA in w 0.42, l 4 thick-oxide devices, deep in weak inversion, so their threshold mismatch counts at about 25 /V and the 1.25 times threshold of the up side was within reach of one sample. Doubling every boost device in width and length kept that sample alive but slowed the boost, and the 0.6 V step at ss then lifted vreg by 0.24 V to 2.05 V (supply bench, ss, schematic). The up side's threshold is now 1.6 times the held copy with the original sizes, which keeps sample 4 alive (private rerun of its anchor deck) and gives a vreg peak of 1.94 V on the ss steps (supply bench, schematic). The matching of the boost remains its weak point.
 
-**Loop-gain point of the test buffer fell to the zero-current state.** With the buffer's bias copy switched by the mux's request, stab_testbuf at ss solved its operating point into the zero-current state (signoff run, schematic). The request line and the new latch nodes of the start-up and pre-regulator are now started at their running levels, as in the other small-signal decks.
-
 ## Pre-regulator and level shifters
 
 **vreg overstressed on supply steps.** On the supply bench the first pre-regulator let vreg rise by 0.40 V on a 0.6 V step of vddio in 100 ns and sag by 0.36 V on the step back (ff, schematic), and peak at 2.23 V and dip to 1.44 V at tt. The pass gate is held to vreg by the Miller capacitor, and the amplifier's tail (about 0.8 uA) cannot move it by 0.6 V within the edge. A slew boost now compares a 1/190 copy of the pass current with a copy held for about 0.5 us, pulls the gate up when the copy exceeds 1.25 times the held value and down below two thirds of it, and mirrors the excess or shortfall into the gate. A 32 fF capacitor from vddio into the fast copy's diode advances both sides by about 0.2 uA during an edge. With the boost the steps move vreg by at most 0.12 V up and 0.126 V down, counting the swing after each edge (supply bench, tt, ss and ff, schematic), and stab_prereg keeps 59.5 to 63.1 deg.
