@@ -230,8 +230,7 @@ and replace parts of R16 and R17.
        pre-regulator holds vreg, and a pass-current limit cannot both hold vreg and feed the load.
      - Fatal
      - A supervised hand-over. The preset and the pass gate's hold restart until the health
-       detector sees the core's current and its headroom, and the follower's level was raised above
-       the core's need at ss, -40 C.
+       detector sees the core's current and its headroom.
      - wake, startup and supply benches
    * - R31
      - ss, -40 C. Banks large enough for 0.25 % copies put 3.3 to 5 pF on each bank gate, slow the

@@ -12,11 +12,7 @@ xbias_off_pd bias_p pd_hv_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 
 
 * FOLLOWER GATE
 xstack_feed follower_gate bias_p vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xreplica follower_gate follower_gate stack_top vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* The stack current grows with vddio, so this shift is larger at ff and 3.6 V, where the thick
-* threshold below is smaller. It lifts the follower from about 1.51 V to about 1.63 V at ss,
-* -40 C, above the core's minimum rail there.
-xstack_shift stack_top stack_mid vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 45 kOhm
+xreplica follower_gate follower_gate stack_mid vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlevel vss vss stack_mid stack_mid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xgate_cap follower_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xgate_off_run follower_gate run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -40,7 +36,7 @@ xfollow5 feed follower_gate vreg vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 as=0.58
 * slow supply ramp releases while the follower still carries most of the load.
 xcut_tail cut_tail sink_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcut_vreg follower_on vreg cut_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcut_level cut_master stack_top cut_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcut_level cut_master stack_mid cut_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcut_master cut_master cut_master vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcut_copy follower_on cut_master vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xcut_off follower_on run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -93,16 +89,16 @@ xrearm_lost run lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0
 * HEALTH DETECTOR ON VREG
 * health is high while the core's PTAT current flows and vreg stands about one lvt threshold
 * above ve1, the headroom of each core amplifier's input pair. The PTAT copy must beat a sink of
-* 0.3 of itself through the lvt device, which sets the threshold near 1.47 V at ss, -40 C and
-* 1.14 V at tt. A dead core lets its mirror gates rise to vreg, which turns on the dead sink.
-xhealth_headroom health_mid ve1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 0.3 of itself through the lvt device, which sets the threshold near 1.45 V at ss, -40 C and
+* 1.1 V at tt. A dead core lets its mirror gates rise to vreg, which turns on the dead sink.
+xhealth_headroom health_mid ve1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ wide, so the follower's 1.51 V at ss, -40 C counts as healthy
 xhealth_copy health kick health_mid vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ one PTAT unit
 xhealth_bias health_bias kick vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 0.3 of a unit
 xhealth_diode health_bias health_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhealth_sink health health_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhealth_dead health kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off at the running gate level of 0.5 to 0.63 V
-* Hysteresis. Half as much sink again while starved, so that health returns only with margin.
-xhealth_hysteresis health health_bias health_extra vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Hysteresis. A quarter more sink while starved, so that health returns only with margin.
+xhealth_hysteresis health health_bias health_extra vss sky130_fd_pr__nfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhealth_extra health_extra starved vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstarved_p starved health vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstarved_n starved health vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
