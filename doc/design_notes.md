@@ -44,7 +44,7 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 
 **The core died after a brown-out and never came back.** A brown-out from 3.3 to 2.2 V for 20 us at ss and -40 C (private deck, schematic) let vreg sag to 1.2 V, since the pre-regulator's thick-oxide input pair has no headroom there. The core starved, vref fell to 0, the pre-regulator then aimed at 0 V and the macro stayed dead after vddio returned, with the start-up already released. The start-up now watches the core through a health detector on vreg. An lvt PMOS from vreg, gated by ve1, passes one PTAT unit against a sink of 0.3 unit, so health is high only while the PTAT current flows and vreg stands an lvt threshold above ve1, the headroom of each core amplifier's pair. A dead core lets the mirror gates rise to vreg, and a thick-oxide NMOS on that gate then pulls health low while vreg decays. A starved or dead core clears the release latch, which brings back the bias, the follower and the kick, restarts the preset timer (so both amplifier outputs sit at their replicas instead of winding up) and with it the pass gate's hold. In the same brown-out the core now rides on the follower at 0.36 V of vref, and vref is back within 1 mV about 12 us after vddio returns, with a vreg peak of 1.81 V.
 
-**Follower raised, then lowered again.** With a first health detector (lvt w 1, l 1) the follower's 1.51 to 1.58 V at ss and -40 C never counted as healthy, and the hand-over never began. A resistor of 45 to 60 kOhm in the follower's bias stack lifted the follower to about 1.6 V there, but the stack current grows with vddio, and at tt, -40 C and 3.3 V the follower then sat near 1.75 V. In mismatch samples whose vref read 0.83 V the clamped pass gate could not lift vreg 50 mV above the follower's stack, so the follower stayed on, its comparator held isense low and the start-up never released (about a quarter of the first 79 samples of a 100-sample tester_trim run on seed 7, schematic, each refused at the -40 C anchor). The health detector's lvt device is now w 4, l 1, which counts the original follower level as healthy (wake 9.47 us at ss and -40 C in a private run, schematic), and the resistor is gone. The failing sample 70035 then releases at -40 C (private rerun of its anchor deck).
+**Follower raised, then lowered again.** With a first health detector (lvt w 1, l 1) the follower's 1.51 to 1.58 V at ss and -40 C never counted as healthy, and the hand-over never began. A resistor of 45 to 60 kOhm in the follower's bias stack lifted the follower to about 1.6 V there, but the stack current grows with vddio, and at tt, -40 C and 3.3 V the follower then sat near 1.75 V. In mismatch samples whose vref read 0.83 V the clamped pass gate could not lift vreg 50 mV above the follower's stack, so the follower stayed on, its comparator held isense low and the start-up never released (about a quarter of the first 79 samples of a 100-sample tester_trim run on seed 7, schematic, each refused at the -40 C anchor). The resistor is gone. With the lvt device at w 4, l 1 and a hysteresis of half the sink, the 1 ms and 10 ms ramps at ss then stopped with the core preset on the follower's 1.51 V for good (startup and supply benches at ss, schematic), because the starved threshold sat just above the follower. The lvt device is now w 8, l 1 (threshold near 1.44 V at ss and -40 C) and the hysteresis a quarter of the sink. The failing sample 70035 releases at -40 C (private rerun of its anchor deck), and at ss every row of the wake, startup and supply benches is met (9.48 us, vreg peaks of 1.83, 1.87 and 1.94 V, returns within 9.2 us, signoff sim at ss, schematic).
 
 **Slow ramps and the take-over.** With the health detector holding the preset and the pass gate while the follower is below the core's need, the 1 ms ramp at ss no longer winds up the amplifiers before the take-over. The startup bench gives a vreg peak of 1.81 V at ss (2.37 V before), and the wake bench gives 9.52 us at ss and -40 C and a peak of 1.81 V (signoff sim at ss, schematic).
 
