@@ -107,3 +107,13 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 - A nodeset holding the boost disarmed: tt and ff failed, ss passed, and moving the line within the deck changed which corners passed.
 - A retry of the operating point with the vreg nodeset moved by 1 % either way: ss still failed.
 The buffer itself did not change, and the margins at tt and ff are unchanged. The row stays on the pending list. A deck that takes every nodeset from the settled transient, as the drift bench does, is the likely fix.
+
+## Crossings of the corners
+
+We ran the wake, startup and supply benches once, outside CI, through a private configuration that adds corners to the project's own (signoff sim, schematic, on the netlists of the final commit):
+
+| Crossing | Rows met | Misses |
+|---|---|---|
+| ff, 125 C, 3.0 V, low resistors and capacitors | vref, power-down current, start-up rows, every vreg peak (at most 1.92 V), supply returns (at most 5.8 us), current after vccd loss (15.3 nA) | wake_time 10.29 us at -40 C, 4 of 10 windows above 10 us |
+
+The wake_time miss is listed on the pending list. The supply current of 45.2 uA there is not a row at that crossing (the specification holds it at tt). The crossings of ss with low resistors and capacitors and of ff with high ones, and the single-block benches (stab_core, stab_prereg, stab_testbuf, testpin) at the crossings, were not run on the final netlists.
