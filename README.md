@@ -55,29 +55,32 @@ outputs pd, code and sel as its ports.
 
 ## Results
 
-All figures come from the schematic, through `signoff run signoff/arlumo.toml` in .ci/run (tt, ss and ff, see the corner table below). No block is drawn yet, so the two rows that the specification holds on the extracted core are judged on its schematic for now.
+Every figure below comes from the schematic, through `signoff run signoff/arlumo.toml` in the run of .ci/run on a clean clone of the commit that removed the follower's level shift (tt, ss and ff, see the corner table below). That run ended in SIGNOFF OPEN with every failing item on signoff/pending. No block is drawn yet, so the two rows that the specification holds on the extracted core are judged on the schematic core for now. Each column shows the worst value at that corner, and drift_trimmed shows the spread of its 20 mismatch samples.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| vref_typical (V) | 0.796 to 0.804 | 0.79994 | | | met |
-| vref_corners (V) | 0.784 to 0.816 | 0.79994 | 0.80116 | 0.79909 | met |
-| drift_best_code (ppm/C) | at most 30 | 3.27 | 1.51 | 4.59 | met on the schematic core |
-| drift_trimmed (ppm/C, 20 samples) | at most 60 | 5.5 to 53.7 | | | met |
-| wake_time (us, -40 and 125 C) | at most 10 | 8.27 | 11.08 | 6.17 | missed at ss and -40 C, pending |
-| supply_current (uA) | at most 40 | 32.6 | | | met |
-| powerdown_current (nA) | at most 300 | | | 11.1 | met |
-| line_regulation (mV) | at most 1 | 0.001 | 0.003 | 0.004 | met |
-| testpin_shift (mV) | at most 0.5 | 0.0004 | 0.0011 | 0.0035 | met |
-| stability_core (deg) | at least 45 | 57.7 | 62.4 | 51.7 | met |
-| stability_prereg (deg) | at least 45 | 60.7 | 63.2 | 59.6 | met |
-| stability_testbuf (deg) | at least 45 | 66.3 | 71.8 | 60.3 | met |
-| startup_reference (V) | 0.784 to 0.816 | 0.79994 | 0.80116 | 0.79909 | met |
-| startup_idle_current (nA) | at most 20 | 0.05 | 0.04 | 0.44 | met |
-| drift_typical_stretch (ppm/C) | at most 15 | 3.27 | | | met (stretch) |
-| noise_stretch (uVrms) | at most 100 | 448 | 412 | 480 | missed (stretch) |
-| vreg_peak_wake (V, project row) | at most 1.98 | 1.81 | 2.03 | 1.81 | missed at ss, pending |
-| vreg_peak_startup (V, project row) | at most 1.98 | 2.01 | 2.37 | 1.88 | missed at tt and ss, pending |
-| vccd_absent_current (nA, project row) | at most 300 | 0.33 | 0.24 | 10.4 | met |
+| vref_typical (V) | 0.796 to 0.804 | 0.79994 |  |  | met |
+| vref_corners (V) | 0.784 to 0.816 | 0.79994 | 0.80116 | 0.79901 | met |
+| drift_best_code (ppm/C) | at most 30 | 2.48 | 1.32 | 3.93 | met |
+| drift_trimmed (ppm/C, 20 samples) | at most 60 | 3.22 to 58.7 |  |  | met |
+| wake_time (us, -40 and 125 C) | at most 10 | 7.77 | 9.48 | 6.77 | met |
+| supply_current (uA) | at most 40 | 33.9 |  |  | met |
+| powerdown_current (nA) | at most 300 |  |  | 16.1 | met |
+| line_regulation (mV) | at most 1 | 0 | 0.003 | 0.005 | met |
+| testpin_shift (mV) | at most 0.5 | 0.0005 | 0.0031 | 0.0051 | met |
+| stability_core (deg) | at least 45 | 54.5 | 59.4 | 49.1 | met |
+| stability_prereg (deg) | at least 45 | 61.8 | 64 | 61.3 | met |
+| stability_testbuf (deg) | at least 45 | 66.3 | | 60.3 | not measured at ss (operating point), pending |
+| startup_reference (V) | 0.784 to 0.816 | 0.79994 | 0.80116 | 0.79901 | met |
+| startup_idle_current (nA) | at most 20 | 0.0699 | 0.0501 | 3.26 | met |
+| drift_typical_stretch (ppm/C) | at most 15 | 2.48 |  |  | met (stretch) |
+| noise_stretch (uVrms) | at most 100 | 449 | 413 | 482 | missed (stretch), pending |
+| vreg_peak_wake (V, project row) | at most 1.98 | 1.81 | 1.83 | 1.8 | met |
+| vreg_peak_startup (V, project row) | at most 1.98 | 1.8 | 1.87 | 1.84 | met |
+| vccd_absent_current (nA, project row) | at most 300 | 0.619 | 0.44 | 12.3 | met |
+| vreg_peak_supply (V, project row) | at most 1.98 | 1.94 | 1.94 | 1.92 | met |
+| supply_return (us, project row) | at most 50 | 6.99 | 9.2 | 5.77 | met |
+| vccd_lost_current (nA, project row) | at most 300 | 5 | 5.71 | 17.2 | met |
 | model_agreement, logic and flow rows | | | | | not built yet, pending |
 
 | Corner | Process | vddio | vccd | Temperature | Resistors and capacitors |
