@@ -9,9 +9,12 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUT := build/layout/arlumo_core.gds
+
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup bench tester-trim test pytest signoff pending
+.PHONY: setup bench pex-bench tester-trim layout test pytest signoff pending
 
 # SET-UP
 setup: $(VENV)/.installed
@@ -23,10 +26,20 @@ $(VENV)/.installed: requirements.txt
 
 # MAIN BENCH
 # CODE is the trim code in binary, as on the trim pins.
-bench: setup
+bench: setup layout
 	signoff sim signoff/arlumo.toml wake --corner $(CORNER) --at temp=$(TEMP) --at code=$$((2#$(CODE)))
 
-tester-trim: setup
+# LAYOUT
+# The script writes the core's GDS and the small picture of it in doc/.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/*.py
+	$(KLAYOUT_PYTHON) layout/arlumo_core.py $@ doc/arlumo_core.png
+
+pex-bench: setup layout
+	signoff sim signoff/arlumo.toml wake --corner $(CORNER) --at temp=$(TEMP) --at code=$$((2#$(CODE)))
+
+tester-trim: setup layout
 	signoff sim signoff/arlumo.toml tester_trim --corner tt --samples $(SAMPLES) $(if $(SEED),--seed $(SEED)) -j $(JOBS) --out build/tester-trim
 
 # TESTS
@@ -35,7 +48,7 @@ test: pytest signoff pending
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	for config in $(RUNS); do signoff run $$config || exit 1; done
 
 pending:

@@ -50,8 +50,9 @@ SETTLE_TOLERANCE = 20e-6
 # Sources and logic nodes, which carry no nodeset
 DRIVEN = re.compile(r"^(vddio|vccd|word|pd|pd_in|code\d(_in)?|sel\d(_in)?)$")
 # The string's taps and switch gates follow the code, so a nodeset taken at the middle code would
-# fight the switches at the others. The solver finds them from vref and the code.
-STRING = "xdut.xmacro.xcore.xstring."
+# fight the switches at the others. The solver finds them from vref and the code. The extracted
+# core is flat, so there the string's nodes carry its name with an underscore.
+STRING = ("xdut.xmacro.xcore.xstring.", "xdut.xmacro.xcore.xstring_")
 
 FINGERPRINT = [("m", "show", "delvto"), ("r", "show", "resistance"), ("c", "show", "capacitance"),
                ("q", "showmod", "is")]

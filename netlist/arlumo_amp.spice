@@ -13,7 +13,4 @@ xinput_minus out minus tail vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=5 as=5.8 ad=
 xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long for gain and matching
 xload_out out mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* WIRES
-cwire_tail tail vss 5f
-cwire_mirror mirror vss 3f
 .ends arlumo_amp

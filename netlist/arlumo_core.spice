@@ -21,16 +21,6 @@ xstack_high ptat ptat low low sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 p
 xfollower vreg ptat flat flat sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=82.58 pd=82.58
 xoutput square flat vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=82.58 pd=82.58
 
-* WELL JUNCTIONS
-* Each isolated p-well, about 45 x 5 um, meets the deep n-well on vreg with about 80 fF. The
-* kit's p-well to deep n-well diode drew 3 to 260 nA in the running circuit against pA alone, so
-* the junctions are estimated as capacitance only.
-cwell_stack_high low vreg 80f
-cwell_follower flat vreg 80f
-cwell_output vss vreg 80f
-cwell_stack_low vss vreg 80f
-cwire_ptat ptat vss 5f
-cwire_flat flat vss 5f
 .ends arlumo_core_squarer
 
 * STRING
@@ -97,7 +87,6 @@ xlower6 l5 l6 vss arlumo_core_triple
 xlower7 l6 l7 vss arlumo_core_triple
 xlower8 l7 vss vss arlumo_core_triple
 
-cwire_t1 t1 vss 10f
 .ends arlumo_core_string
 
 * CORE
@@ -267,12 +256,4 @@ xreplica_ctat_quarter replica_ctat_piece replica_ctat_low vss sky130_fd_pr__res_
 xreplica_ctat_enable replica_ctat_low preset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpreset_ctat gain_ctat preset replica_ctat vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ lvt and wide, as A2 must not win against it after a short sleep
 
-* WIRES
-cwire_ve1 ve1 vss 20f
-cwire_r1_top r1_top vss 10f
-cwire_r2_top r2_top vss 10f
-cwire_ptat_gate ptat_gate vss 30f
-cwire_ctat_gate ctat_gate vss 20f
-cwire_vref vref vss 10f
-cwire_p2mon p2mon vss 10f
 .ends arlumo_core
