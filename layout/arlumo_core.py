@@ -15,9 +15,9 @@ PORTS = ("vreg vss vref ve1 ve2 r1_top p2mon t1 vpre ptat_gate preset code3 code
 # Part, lower-left corner, mirrored top to bottom
 PARTS = [
     (core_nmos, 0.0, 0.0, False),
-    (core_pnp, 4.0, 64.0, False),
-    (core_pmos, 59.0, 63.0, False),
-    (core_resistors, 194.25, 63.0, True),
+    (core_pnp, 4.0, 81.0, False),
+    (core_pmos, 63.75, 80.0, False),
+    (core_resistors, 199.5, 80.0, True),
 ]
 
 # CAPACITORS
@@ -30,14 +30,14 @@ CAPACITORS = [
 # TRACKS
 # Each net that joins parts runs on one met4 track of the band; met3 drops reach its pads.
 BAND = 26.0
-TRACK_PITCH = 0.8
+TRACK_PITCH = 1.2
 TRACK_ORDER = [
-    "vss", "vreg", "code3", "code2", "code1", "code0", "ibias_prereg", "ibias_testbuf", "preset",
-    "comp_ptat", "comp_ctat", "s8", "s4", "s2", "s1", "degenerate", "replica_ctat_source",
-    "replica_ctat_low", "gain_ptat", "gain_ctat", "square", "square_ptat", "flat_node",
-    "sink_prereg", "sink_testbuf", "replica_feed", "replica_ctat", "preset_master", "ptat_gate",
-    "ctat_gate", "mirror_ptat", "mirror_ctat", "amp_ptat", "amp_ctat", "t1", "p2mon", "vref",
-    "r1_top", "r2_top", "ve1", "ve2", "vpre", "bufoff",
+    "vss", "gain_ptat", "replica_feed", "vreg", "gain_ctat", "code3", "amp_ptat", "code2", "amp_ctat", "code1",
+    "ptat_gate", "code0", "ctat_gate", "bufoff", "r1_top", "preset", "replica_ctat_low", "r2_top", "ibias_prereg", "ve1",
+    "ibias_testbuf", "comp_ptat", "vpre", "comp_ctat", "p2mon", "mirror_ptat", "s8", "mirror_ctat",
+    "s4", "degenerate", "s2", "square", "s1", "square_ptat", "t1", "flat_node", "sink_prereg",
+    "sink_testbuf", "replica_ctat", "replica_ctat_source",
+    "preset_master", "vref", "ve2",
 ]
 
 

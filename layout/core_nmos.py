@@ -27,7 +27,7 @@ TRACKS = {  # met2 track of each net, counted up from the devices
     # sinks, replicas and preset
     "sink_prereg": 5, "sink_prereg_low": 5, "sink_testbuf": 7, "sink_testbuf_low": 7,
     "replica_feed": 8, "replica_ptat_low": 9, "preset": 10,
-    "replica_ctat": 1, "replica_ctat_source": 8, "replica_ctat_low": 1, "preset_master": 1,
+    "replica_ctat": 1, "replica_ctat_source": 8, "replica_ctat_low": 1, "preset_master": 11,
     # trim switches and drivers
     "gate3": 1, "s8": 2, "s4": 3, "gate2": 2, "s2": 4, "gate1": 3, "s1": 8, "gate0": 4,
     "t1": 9,
@@ -45,7 +45,7 @@ PADS = {
     "ptat_gate": 0, "gain_ptat": 1, "ctat_gate": 2, "gain_ctat": 0, "degenerate": 0,
     "flat_node": 0, "flat_square": 0, "square_ptat": 0, "square": 0, "sink_prereg": 0,
     "sink_testbuf": 0, "ibias_prereg": 0, "ibias_testbuf": 0, "replica_feed": 0,
-    "replica_ctat": 0, "replica_ctat_source": 0, "replica_ctat_low": 0, "preset": 1,
+    "replica_ctat": 0, "replica_ctat_source": 0, "replica_ctat_low": 0, "preset": 3,
     "preset_master": 0, "s8": 0, "s4": 1, "s2": 1, "s1": 1, "t1": 1, "code3": 0, "code2": 0,
     "code1": 0, "code0": 0,
 }
@@ -194,6 +194,8 @@ def thin_devices():
     devices = load_pair("mirror_ptat", "amp_ptat") + load_pair("mirror_ctat", "amp_ctat")
     devices += [
         mos(4, 4, ["ptat_gate", "vss", "ptat_gate"], "gain_ptat"),
+        mos(1, 0.15, ["preset_master", "ptat_gate"], "preset"),
+        mos(2, 0.15, ["ctat_gate", "ptat_gate"], "preset"),
         mos(4, 4, ["ctat_gate", "degenerate", "ctat_gate"], "gain_ctat"),
     ]
     devices += flanked(
@@ -207,8 +209,6 @@ def thin_devices():
         mos(8, 4, alternate("replica_ctat", "replica_ctat_source", 8), "replica_ctat"),
         mos(5, 0.35, ["gain_ctat", "replica_ctat", "gain_ctat"], "preset", lvt=True),
         mos(2, 0.15, ["replica_ctat_low", "vss", "replica_ctat_low"], "preset"),
-        mos(1, 0.15, ["preset_master", "ptat_gate"], "preset"),
-        mos(2, 0.15, ["ctat_gate", "ptat_gate"], "preset"),
         # Each switch is followed by room for one pad, so s8 to t1 all reach the top edge.
         # The w 16 switch is two halves for the same reason.
         mos(2, 0.15, ["s8", "s4"], "gate3", space=2.0),

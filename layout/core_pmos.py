@@ -230,6 +230,20 @@ PORTS = [
 ]
 INNER = ["testbuf_feed", "tail_ptat", "tail_ctat"]
 
+# CHANNEL ORDER
+# Tracks from the bottom up. Each mirror gate runs beside vreg or a static net, and no loop
+# node runs beside a node of its own loop, since wire coupling there cost phase margin.
+LOWER_TRACKS = [
+    "ctat_gate", "vpre", "vref", "p2mon", "t1", "square", "square_ptat", "sink_prereg", "flat_node",
+    "vreg", "ptat_gate", "bufoff", "ve1", "sink_testbuf", "r1_top", "preset_master", "r2_top",
+    "replica_feed", "amp_ptat", "replica_ctat", "amp_ctat", "mirror_ptat", "testbuf_feed",
+    "mirror_ctat", "tail_ptat", "tail_ctat",
+]
+UPPER_TRACKS = [
+    "ptat_gate", "vreg", "tail_ptat", "testbuf_feed", "sink_prereg", "flat_node", "ve1", "r1_top",
+    "square_ptat", "vref", "t1", "square", "tail_ctat", "r2_top", "p2mon", "vpre", "ctat_gate",
+]
+
 
 def bank(order, gate, name, riser_every):
     units = [dummy(2.5, 10, 2, -1)]
@@ -265,7 +279,8 @@ def draw(ly):
          device("xreplica_ctat_feed", "replica_ctat", "ptat_gate", "vreg", 10, 2, 2, "replica", False)],
         [device("xtestbuf_switch", "sink_testbuf", "bufoff", "testbuf_feed", 2, 0.15, 1)],
     ]
-    upper_nets = row_nets(upper_groups)
+    upper_nets = UPPER_TRACKS
+    assert set(upper_nets) == set(row_nets(upper_groups))
 
     # LOWER CHANNEL AND ROW
     # Ports without a device in the lower row take the lowest tracks, so that their pad stubs
@@ -273,7 +288,8 @@ def draw(ly):
     lower_nets = row_nets(lower_groups)
     lane_only = [net for net in PORTS if net not in lower_nets]
     pad_y = 0.5
-    lower = Channel(lane_only + [net for net in PORTS + INNER if net not in lane_only], pad_y + 1.2)
+    assert set(LOWER_TRACKS[:len(lane_only)]) == set(lane_only) and set(LOWER_TRACKS) == set(PORTS + INNER)
+    lower = Channel(LOWER_TRACKS, pad_y + 1.2)
     ring_gap = RING_GAP + TAP_WIDTH
     lower_y = snap(lower.top + 0.8 + ring_gap)
     lower_placed, lower_risers = place_row(sheet, lower_groups, 2.0, lower_y)
