@@ -16,15 +16,15 @@ PORTS = ("vreg vss vref ve1 ve2 r1_top p2mon t1 vpre ptat_gate preset code3 code
 PARTS = [
     (core_nmos, 0.0, 0.0, False),
     (core_pnp, 4.0, 81.0, False),
-    (core_pmos, 63.75, 80.0, False),
-    (core_resistors, 199.5, 80.0, True),
+    (core_pmos, 65.0, 80.0, False),
+    (core_resistors, 273.0, 80.0, True),
 ]
 
 # CAPACITORS
-# Net of the top plate, side, lower-left corner; every bottom plate is on vss.
+# Net of the top plate, width, length, lower-left corner; every bottom plate is on vss.
 CAPACITORS = [
-    ("comp_ptat", 40.0, 11.0, -45.0),
-    ("comp_ctat", 60.0, 59.0, -65.0),
+    ("comp_ptat", 40.0, 40.0, 11.0, -45.0),
+    ("comp_ctat", 60.0, 60.0, 59.0, -65.0),
 ]
 
 # TRACKS
@@ -41,27 +41,27 @@ TRACK_ORDER = [
 ]
 
 
-def capacitor(cell, net, side, x, y):
+def capacitor(cell, net, width, length, x, y):
     """MIM with its plates brought out to met3 landings for the drops."""
-    box(cell, MET3, x - 0.5, y - 0.5, x + side + 0.5, y + side + 0.5)
-    box(cell, CAPM, x, y, x + side, y + side)
-    box(cell, MET4, x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
-    count = int((side - 0.8) / 0.8)
-    offset = (side - (count - 1) * 0.8) / 2
-    for i in range(count):
-        for j in range(count):
-            cx, cy = x + offset + i * 0.8, y + offset + j * 0.8
+    box(cell, MET3, x - 0.5, y - 0.5, x + width + 0.5, y + length + 0.5)
+    box(cell, CAPM, x, y, x + width, y + length)
+    box(cell, MET4, x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    columns, rows = int((width - 0.8) / 0.8), int((length - 0.8) / 0.8)
+    for i in range(columns):
+        for j in range(rows):
+            cx = x + (width - (columns - 1) * 0.8) / 2 + i * 0.8
+            cy = y + (length - (rows - 1) * 0.8) / 2 + j * 0.8
             box(cell, VIA3, cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
 
     # top plate out to the right, onto a met3 landing clear of the bottom plate
-    middle = y + side / 2
-    box(cell, MET4, x + side - 1.0, middle - 0.4, x + side + 3.0, middle + 0.4)
-    box(cell, MET3, x + side + 2.0, middle - 0.4, x + side + 3.0, middle + 0.4)
-    via3(cell, x + side + 2.5, middle)
+    middle = y + length / 2
+    box(cell, MET4, x + width - 1.0, middle - 0.4, x + width + 3.0, middle + 0.4)
+    box(cell, MET3, x + width + 2.0, middle - 0.4, x + width + 3.0, middle + 0.4)
+    via3(cell, x + width + 2.5, middle)
 
     # bottom plate tab to the left
     box(cell, MET3, x - 3.0, middle - 0.4, x - 0.5, middle + 0.4)
-    return {net: [db.DBox(x + side + 2.0, middle - 0.4, x + side + 3.0, middle + 0.4)],
+    return {net: [db.DBox(x + width + 2.0, middle - 0.4, x + width + 3.0, middle + 0.4)],
             "vss": [db.DBox(x - 3.0, middle - 0.4, x - 2.0, middle + 0.4)]}
 
 
@@ -129,8 +129,8 @@ def draw():
             pads.setdefault(net, []).extend((MET2, place * pad) for pad in boxes)
 
     # CAPACITORS
-    for net, side, x, y in CAPACITORS:
-        for name, places in capacitor(top, net, side, x, y).items():
+    for net, width, length, x, y in CAPACITORS:
+        for name, places in capacitor(top, net, width, length, x, y).items():
             pads.setdefault(name, []).extend((MET3, place) for place in places)
 
     # WIRES

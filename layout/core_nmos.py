@@ -42,7 +42,7 @@ TRACKS = {  # met2 track of each net, counted up from the devices
 # the pads 2.18 um or more apart in x, which leaves room for via2 and met3 above them.
 PADS = {
     "vreg": 2, "vss": 0, "mirror_ptat": 0, "amp_ptat": 0, "mirror_ctat": 0, "amp_ctat": 0,
-    "ptat_gate": 0, "gain_ptat": 1, "ctat_gate": 2, "gain_ctat": 0, "degenerate": 0,
+    "ptat_gate": 0, "gain_ptat": 1, "ctat_gate": 0, "gain_ctat": 1, "degenerate": 0,
     "flat_node": 0, "flat_square": 0, "square_ptat": 0, "square": 0, "sink_prereg": 0,
     "sink_testbuf": 0, "ibias_prereg": 0, "ibias_testbuf": 0, "replica_feed": 0,
     "replica_ctat": 0, "replica_ctat_source": 0, "replica_ctat_low": 0, "preset": 3,
@@ -193,10 +193,10 @@ def load_pair(mirror, out):
 def thin_devices():
     devices = load_pair("mirror_ptat", "amp_ptat") + load_pair("mirror_ctat", "amp_ctat")
     devices += [
-        mos(4, 4, ["ptat_gate", "vss", "ptat_gate"], "gain_ptat"),
+        mos(8, 4, ["ptat_gate", "vss"], "gain_ptat"),
         mos(1, 0.15, ["preset_master", "ptat_gate"], "preset"),
         mos(2, 0.15, ["ctat_gate", "ptat_gate"], "preset"),
-        mos(4, 4, ["ctat_gate", "degenerate", "ctat_gate"], "gain_ctat"),
+        mos(8, 4, ["ctat_gate", "degenerate"], "gain_ctat"),
     ]
     devices += flanked(
         mos(2, 4, ["flat_node", "vss", "flat_square", "vss", "flat_node"], "flat_node"))

@@ -246,10 +246,10 @@ UPPER_TRACKS = [
 
 
 def bank(order, gate, name, riser_every):
-    units = [dummy(2.5, 10, 2, -1)]
+    units = [dummy(5, 10, 1, -1)]
     for index, (unit, drain) in enumerate(order):
-        units.append(device(unit, drain, gate, "vreg", 2.5, 10, 2, name, index % riser_every == 0))
-    units.append(dummy(2.5, 10, 2, 1))
+        units.append(device(unit, drain, gate, "vreg", 5, 10, 1, name, index % riser_every == 0))
+    units.append(dummy(5, 10, 1, 1))
     return units
 
 
