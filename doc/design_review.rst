@@ -193,7 +193,7 @@ and replace parts of R16 and R17.
      - Serious
      - Each loop leaves its cell as two ports that the hierarchy joins. The loop-gain benches open
        the pair in a wrapper of their own and probe between.
-     - stab_core, stab_prereg, stab_testbuf
+     - stab_core, stab_prereg, stab_testbuf, and the drawn core's LVS, which refuses ideal elements
    * - R25
      - tt, one mismatch sample. The drift point at 115 C lands in the zero-current state and the
        sample is refused.
@@ -216,7 +216,9 @@ and replace parts of R16 and R17.
      - The squarer's well junctions and the wire loads of kick, preset, isense, the mux nets and the
        code and sel lines are missing.
      - Minor
-     - Junctions and wire loads added.
+     - Junctions and wire loads added to the schematic. Since the core is drawn, its estimates are
+       gone and every bench simulates the extracted core with its wiring. Magic extracts no device
+       for the squarer's well junctions, so the simulated core lacks them (design notes, Layout).
      - every whole-circuit bench
    * - R29
      - ff and tt, 125 C. A strong-inversion load leaves A1's pair and output without headroom at an

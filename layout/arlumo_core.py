@@ -2,7 +2,8 @@ import os
 import sys
 from pathlib import Path
 import klayout.db as db
-from drawing import (MET2, MET3, MET4, CAPM, VIA3, TEXT, SUBSTRATE_TEXT, box, label, via2, via3)
+from drawing import (TAP, PSDM, LICON, LI, MCON, MET1, MET2, MET3, MET4, CAPM, VIA3, TEXT, SUBSTRATE_TEXT, box,
+                     label, via1, via2, via3)
 import core_nmos
 import core_pmos
 import core_pnp
@@ -63,6 +64,32 @@ def capacitor(cell, net, width, length, x, y):
     box(cell, MET3, x - 3.0, middle - 0.4, x - 0.5, middle + 0.4)
     return {net: [db.DBox(x + width + 2.0, middle - 0.4, x + width + 3.0, middle + 0.4)],
             "vss": [db.DBox(x - 3.0, middle - 0.4, x - 2.0, middle + 0.4)]}
+
+
+def guard_ring(cell, inner):
+    """p-tap ring on vss around the whole core, strapped in li1 and met1."""
+    outer = inner.enlarged(0.41, 0.41)
+    sides = [db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+             db.DBox(outer.left, inner.top, outer.right, outer.top),
+             db.DBox(outer.left, outer.bottom, inner.left, outer.top),
+             db.DBox(inner.right, outer.bottom, outer.right, outer.top)]
+    for side in sides:
+        box(cell, TAP, side.left, side.bottom, side.right, side.top)
+        box(cell, PSDM, side.left - 0.125, side.bottom - 0.125, side.right + 0.125, side.top + 0.125)
+        box(cell, LI, side.left, side.bottom, side.right, side.top)
+        box(cell, MET1, side.left, side.bottom, side.right, side.top)
+        horizontal = side.width() > side.height()
+        length = side.width() if horizontal else side.height()
+        for step in range(int((length - 2.0) / 1.0)):
+            offset = (0.5 if horizontal else 1.5) + step * 1.0
+            x = side.left + offset if horizontal else side.center().x
+            y = side.center().y if horizontal else side.bottom + offset
+            box(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    x, y = outer.left + 0.205, BAND - 1.0
+    via1(cell, x, y)
+    box(cell, MET2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    return db.DBox(x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
 
 def runs(pads):
@@ -132,6 +159,9 @@ def draw():
     for net, width, length, x, y in CAPACITORS:
         for name, places in capacitor(top, net, width, length, x, y).items():
             pads.setdefault(name, []).extend((MET3, place) for place in places)
+
+    # GUARD RING
+    pads["vss"].append((MET2, guard_ring(top, top.dbbox().enlarged(4.0, 4.0))))
 
     # WIRES
     drops(top, pads)

@@ -6,15 +6,17 @@ xbias ibias ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.
 xbias_off ibias pd_hv_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ERROR AMPLIFIER
+* Large thick-oxide devices, since the input offset reaches vreg times 2.25 and must stay well
+* inside the step between the follower's level and the regulated vreg.
 xtail tail ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xinput_ref up_in vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xinput_fb down_in feedback tail tail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xup_diode up_in up_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdown_diode down_in down_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xup_sink up_mirror up_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xup_master up_mirror up_mirror vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xup_out amplifier_out up_mirror vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdown_out amplifier_out down_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinput_ref up_in vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xinput_fb down_in feedback tail tail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xup_diode up_in up_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdown_diode down_in down_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xup_sink up_mirror up_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xup_master up_mirror up_mirror vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xup_out amplifier_out up_mirror vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdown_out amplifier_out down_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * COMPENSATION
 xnulling vreg miller vss sky130_fd_pr__res_high_po w=0.35 l=4

@@ -32,13 +32,15 @@ xfollow5 feed follower_gate vreg vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1 as=0.58
 
 * FOLLOWER CUT-OFF
 * follower_on stays high, and clamps the detector, until the pre-regulator has lifted vreg
-* about 50 mV above the stack, where the follower carries almost nothing. Without it a
-* slow supply ramp releases while the follower still carries most of the load.
+* about 25 mV above the stack, where the follower carries little. Without it a slow supply ramp
+* releases while the follower still carries most of the load. A 50 mV step with small devices
+* held some mismatch samples on the follower for good, as vref's own spread times 2.25 eats
+* into the step between the follower and the regulated vreg.
 xcut_tail cut_tail sink_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcut_vreg follower_on vreg cut_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcut_level cut_master stack_mid cut_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcut_master cut_master cut_master vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcut_copy follower_on cut_master vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcut_vreg follower_on vreg cut_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcut_level cut_master stack_mid cut_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ twice the vreg side, for the 25 mV step
+xcut_master cut_master cut_master vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcut_copy follower_on cut_master vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcut_off follower_on run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xblock isense follower_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

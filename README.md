@@ -21,7 +21,7 @@ leg.
    |-- arlumo_lshift x3 (pd, buffer off, buffer swap), each safe   |  |
    |                    when its low rail is lost                  |  |
    |-- arlumo_testbuf -----------------------------------> atest   v  v
-   |        ^ tin                                        arlumo_core (drawn later)
+   |        ^ tin                                        arlumo_core (drawn)
    |   arlumo_testmux <- ve1, ve2, p2mon, vref, r1_top, t1  PTAT loop, CTAT loop,
    |        ^ sel[2:0]                                      squarer, string --> vref (2 pF)
  vccd (1.8 V)
@@ -113,12 +113,36 @@ every configuration in signoff/, then prints the pending list. Other targets:
 | `make bench CORNER=ss TEMP=-40 CODE=0110` | wake bench at one corner, temperature and code |
 | `make tester-trim SAMPLES=3` | the first mismatch samples through the tester's trim flow |
 | `make tester-trim SEED=7 SAMPLES=100 JOBS=6` | another draw of mismatch samples, on more cores |
+| `make layout` | draws the core into build/layout/arlumo_core.gds and redraws doc/arlumo_core.png |
+| `make pex-bench CORNER=ff TEMP=125` | wake bench on the extracted core at one corner and temperature |
+
+## Layout
+
+![arlumo_core](doc/arlumo_core.png)
+
+The core is drawn by layout/arlumo_core.py, a klayout.db script that `make layout` runs with
+$PYTHON_EXE. It places four parts, each drawn by its own script in layout/, and the two MIM
+capacitors, and joins them on met3 and met4:
+
+| Part | Script | Contents |
+|---|---|---|
+| PNP array | layout/core_pnp.py | the kit's fixed pnp_05v5 cell in a 3 x 6 common centroid (Q1 the two centre units) inside a ring of 22 dummies, one of them the precharge unit |
+| resistors | layout/core_resistors.py | every w 1, l 20 unit of R1, R2, the degeneration, the nulling resistors and the string in two rows with dummies, R1 and R2 on one centroid, the short string pieces in a row of their own and the monitor as a serpentine |
+| PMOS | layout/core_pmos.py | both mirror banks interdigitated with a dummy at each end, the squared-current mirror, the replica feeds, both amplifiers' lvt input pairs as A B B A quads with dummies, the test buffer's feed switch |
+| NMOS | layout/core_nmos.py | the amplifier loads and the flat mirror as A B B A with dummies, the gain devices, replicas and preset switches, the sinks with their thick-oxide cascodes, the trim switches and drivers, and the squarer's four devices each in its own p-well over deep n-well |
+
+The picture in doc/arlumo_core.png is written by the same script. The GDS is never committed.
+signoff/arlumo_core.toml holds the core alone: DRC in KLayout's deck and Magic's full rules, LVS,
+and the core deck benches/core.sp at tt, ss and ff. In signoff/arlumo.toml the core has its layout,
+so every whole-circuit bench simulates the extracted core (Magic, wiring capacitance) with the
+other blocks on the schematic.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written SPICE block a file, and the hierarchy netlist/arlumo.spice |
+| layout/ | the klayout.db script of the core and its parts |
 | benches/ | ngspice decks and the command benches |
 | arlumo/ | measurement code and arlumo.trim |
 | signoff/ | the configuration, the locked limits and the pending list |

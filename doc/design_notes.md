@@ -108,6 +108,24 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 - A retry of the operating point with the vreg nodeset moved by 1 % either way: ss still failed.
 The buffer itself did not change, and the margins at tt and ff are unchanged. The row stays on the pending list. A deck that takes every nodeset from the settled transient, as the drift bench does, is the likely fix.
 
+## Layout
+
+The core is drawn by layout/arlumo_core.py with klayout.db. Four parts, each a script of its own in layout/, hold the PNP array, the resistor arrays, the PMOS rows and the NMOS row with the squarer's wells, and the top script places them with the two MIM capacitors. Inside a part, every net runs on a met2 track of its own in a channel, in an order written out in the part. Between parts, each net has one met4 track in a band across the core, and met3 drops join the parts' met2 pads to it. The script stops if two drops of different nets come closer than 0.8 um.
+
+**Extracted core short of phase margin.** On the first extracted core stab_core gave 45.0 deg (PTAT) and 43.3 deg (CTAT) at ff against 49.1 deg on the schematic (signoff sim, ff). With every extracted capacitor removed from a copy of the deck the margins were 50.6 and 54.0 deg, and removing the capacitors of the two mirror gates alone gave most of that back. The NMOS row ran ptat_gate, gain_ctat and ctat_gate on neighbouring met2 tracks for about 150 um, because the preset switches sat at the far end of the row, so each gain device's gate coupled to the other loop's mirror gate (13 to 16 fF). In the PMOS part the tracks followed the order in which the devices appear, so each mirror gate ran beside an amplifier tail and the test buffer's feed. The preset switches now sit beside the gain devices, the PMOS channels follow a written order in which each mirror gate runs beside vreg or a static net, and the band's tracks are 1.2 um apart with a static net between loop nodes. The margins came back to 47.5 and 47.6 deg at ff, and after the bank change below they are 46.9 and 46.1 deg (stab_core, ff, extracted core), 46.0 deg at ff, 125 C and 3.0 V.
+
+**Wake 10.18 us at ss and -40 C on the extracted core.** The first full run on the extracted core missed wake_time at ss and -40 C (first wake 10.18 us against 9.48 us on the schematic). Removing every extracted capacitor from a copy of the first window's deck gave 9.93 us, so most of the loss was in the devices. The gain devices were drawn as two fingers of w 4 while their replicas were fingers of w 8, and narrow-width effects then set the replica's gate level apart from the gain device's. The same split in the schematic alone gave 9.85 us against 9.50 us. The mirror bank units, drawn as two fingers of w 2.5, cost another 0.24 us in the same test, since the replica feeds and the preset master are wider devices. The gain devices are now one finger of w 8, the same as each replica finger, and every bank unit is one finger of w 5 as in the schematic. The first wake at ss and -40 C takes 9.61 us and the later ones 8.27 to 9.33 us (wake, ss, -40 C, extracted core).
+
+**The planted compensation fault went unseen.** The fault that shrinks the PTAT compensation capacitor patched the schematic alone. Once the core has a layout, every bench simulates the extracted core, so the patch changed only what LVS compares and stab_core passed. The patch now shrinks the capacitor in the layout script too, the core still passes LVS, and stab_core must miss its margin.
+
+**Squarer wells without junctions.** Magic extracts no device for the junction between each squarer p-well and its deep n-well, and the extracted netlist carries 12 to 15 fF from the wells' nodes to vreg, against the 80 fF a well that the schematic estimated. The junctions are left out of the simulated core, as the estimates now are from the schematic.
+
+Kit facts met while drawing, beyond those in the tool notes we started from:
+- lvtn needs 0.38 um of spacing, so two input quads take one lvtn box or a gap of that size.
+- The resistor's contact slots need 0.51 um between their long sides (licon.2c in KLayout's deck), also within one strip, and Magic wants the contact head 2.16 um past its own body, the marker less 0.08 um at each end.
+- res_high_po of w 0.35 extracts as sky130_fd_pr__res_high_po_0p35 and still matches the schematic's res_high_po of w 0.35.
+- Magic's LU.3 looks for an n-tap near p-diffusion only, so a part of resistors and p-taps needs no n-well.
+
 ## Crossings of the corners
 
 We ran the wake, startup and supply benches once, outside CI, through a private configuration that adds corners to the project's own (signoff sim, schematic, on the netlists of the final commit):
