@@ -43,7 +43,7 @@ VREG_RANGE = (1.6, 1.98)
 # solved again by a transient that starts from the settled state of the nearest anchor. The proof
 # point is retried in every run and must agree with its operating point, so the retry is known to
 # reach the running state.
-RETRY_END = 20e-6
+RETRY_END = 40e-6
 PROOF_TEMPERATURE = 75  # farthest sweep point from every anchor
 # A point taken from a transient moves less than this in its last microsecond.
 SETTLE_TOLERANCE = 20e-6

@@ -35,7 +35,8 @@ set num_threads=1
 * WAKE-UP
 save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top) v(xdut.xmacro.xcore.r2_top) v(xdut.xmacro.xcore.ctat_gate)
-+ v(xdut.gain_ptat) v(xdut.gain_ctat)
++ v(xdut.gain_ptat) v(xdut.gain_ctat) v(xdut.xmacro.xprereg.up_in) v(xdut.xmacro.xprereg.tail)
++ v(xdut.xmacro.xprereg.up_mirror)
 tran 20n 40u
 let last = length(v(vref)) - 1
 let woken_vreg = v(xdut.xmacro.vreg)[last]
@@ -49,6 +50,9 @@ let woken_r2_top = v(xdut.xmacro.xcore.r2_top)[last]
 let woken_ctat_gate = v(xdut.xmacro.xcore.ctat_gate)[last]
 let woken_gain_ptat = v(xdut.gain_ptat)[last]
 let woken_gain_ctat = v(xdut.gain_ctat)[last]
+let woken_amp_in = v(xdut.xmacro.xprereg.up_in)[last]
+let woken_tail = v(xdut.xmacro.xprereg.tail)[last]
+let woken_up_mirror = v(xdut.xmacro.xprereg.up_mirror)[last]
 if woken_vref lt 0.75 | woken_vref gt 0.85
   echo "Error: stab_prereg: the macro did not wake, vref is $&woken_vref V after 40 us"
 end
@@ -63,6 +67,9 @@ alterparam running_r2_top=$&woken_r2_top
 alterparam running_ctat_gate=$&woken_ctat_gate
 alterparam running_gain_ptat=$&woken_gain_ptat
 alterparam running_gain_ctat=$&woken_gain_ctat
+alterparam running_amp_in=$&woken_amp_in
+alterparam running_tail=$&woken_tail
+alterparam running_up_mirror=$&woken_up_mirror
 reset
 
 * OPERATING POINT

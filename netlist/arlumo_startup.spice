@@ -60,6 +60,9 @@ xsink_off_pd sink_n pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29
 * SENSE DETECTOR
 xsense_cap isense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsense_clear isense pd_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* A re-arm clears isense too. Left charged, it set the latch again as soon as starved fell, with
+* the pass gate held and the follower cut, and the core died in a brown-out to 2.6 V.
+xsense_rearm isense starved vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * RELEASE LATCH
 * Skewed so that it powers up with run low.

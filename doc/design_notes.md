@@ -56,6 +56,8 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 
 **Slew boost killed a mismatch sample.** In the 20-sample tester_trim run (sample 4 at tt, signoff run, schematic) the boost armed 8 us after release and its up side pulled the pass gate up at rest, so vreg fell from 1.89 to 1.2 V, the start-up re-armed and the macro then cycled without releasing, about 4 us a cycle. The boost's copies run near 0.15 uA in w 0.42, l 4 thick-oxide devices, deep in weak inversion, so their threshold mismatch counts at about 25 /V and the 1.25 times threshold of the up side was within reach of one sample. Doubling every boost device in width and length kept that sample alive but slowed the boost, and the 0.6 V step at ss then lifted vreg by 0.24 V to 2.05 V (supply bench, ss, schematic). The up side's threshold is now 1.6 times the held copy with the original sizes, which keeps sample 4 alive (private rerun of its anchor deck) and gives a vreg peak of 1.94 V on the ss steps (supply bench, schematic). The matching of the boost remains its weak point.
 
+**Three mismatch samples stayed on the follower at -40 C.** The first full run on the extracted core refused samples 5, 10 and 13 of the 20 at tt (tester_trim, signoff run): at the -40 C anchor the start-up had not released after 30 us. In sample 5 vref sat at 0.779 V, the follower held vreg at 1.659 V and the pass gate rested at the clamp's level. The pre-regulator's amplifier balanced with its feedback 41 mV below vref, an input offset of its w 1, l 2 thick-oxide pair and loads, so its target of about 1.66 V lay on the follower's stack and vreg never rose the 50 mV above the stack that the cut-off needs. The step between the follower (1.67 V at tt and -40 C) and the regulated vreg (2.25 times vref) has to hold vref's own spread times 2.25 as well as these two offsets. Enlarging the amplifier's devices about eight times in area (pair w 4, l 4, loads and mirrors w 4, l 8 and w 4, l 4) cut sample 5's offset to 12 mV and released samples 10 and 13, but sample 5 then stopped 54 mV above the stack, at the cut-off's own threshold. The cut-off's comparator now has larger devices at a ratio of two (about 25 mV), and all three samples release at -40 C (private reruns of their anchor decks under the sign-off's simulator settings, extracted core).
+
 ## Pre-regulator and level shifters
 
 **vreg overstressed on supply steps.** On the supply bench the first pre-regulator let vreg rise by 0.40 V on a 0.6 V step of vddio in 100 ns and sag by 0.36 V on the step back (ff, schematic), and peak at 2.23 V and dip to 1.44 V at tt. The pass gate is held to vreg by the Miller capacitor, and the amplifier's tail (about 0.8 uA) cannot move it by 0.6 V within the edge. A slew boost now compares a 1/190 copy of the pass current with a copy held for about 0.5 us, pulls the gate up when the copy exceeds 1.25 times the held value and down below two thirds of it, and mirrors the excess or shortfall into the gate. A 32 fF capacitor from vddio into the fast copy's diode advances both sides by about 0.2 uA during an edge. With the boost the steps move vreg by at most 0.12 V up and 0.126 V down, counting the swing after each edge (supply bench, tt, ss and ff, schematic), and stab_prereg keeps 59.5 to 63.1 deg.
