@@ -55,32 +55,33 @@ outputs pd, code and sel as its ports.
 
 ## Results
 
-Every figure below comes from the schematic, through `signoff run signoff/arlumo.toml` in the run of .ci/run on a clean clone of the commit that removed the follower's level shift (tt, ss and ff, see the corner table below). That run ended in SIGNOFF OPEN with every failing item on signoff/pending. No block is drawn yet, so the two rows that the specification holds on the extracted core are judged on the schematic core for now. Each column shows the worst value at that corner, and drift_trimmed shows the spread of its 20 mismatch samples.
+Every figure below comes from `signoff run signoff/arlumo.toml` on the commit that clears isense on a re-arm (tt, ss and ff, see the corner table below). In that run the core is the extracted layout (Magic, wiring capacitance, doc/arlumo_core.png) and every other block is the schematic, so drift_best_code and wake_time are judged on the extracted core as the specification asks. The run ended with every failing item on signoff/pending. Each column shows the worst value at that corner, and drift_trimmed shows the spread of its 20 mismatch samples.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| vref_typical (V) | 0.796 to 0.804 | 0.79994 |  |  | met |
-| vref_corners (V) | 0.784 to 0.816 | 0.79994 | 0.80116 | 0.79901 | met |
-| drift_best_code (ppm/C) | at most 30 | 2.48 | 1.32 | 3.93 | met |
-| drift_trimmed (ppm/C, 20 samples) | at most 60 | 3.22 to 58.7 |  |  | met |
-| wake_time (us, -40 and 125 C) | at most 10 | 7.77 | 9.48 | 6.77 | met |
+| vref_typical (V) | 0.796 to 0.804 | 0.80062 |  |  | met |
+| vref_corners (V) | 0.784 to 0.816 | 0.80062 | 0.80178 | 0.79995 | met |
+| drift_best_code (ppm/C) | at most 30 | 4.16 | 5.53 | 3.17 | met |
+| drift_trimmed (ppm/C, 20 samples) | at most 60 | 5.18 to 51.3 |  |  | met |
+| wake_time (us, -40 and 125 C) | at most 10 | 8.32 | 9.49 | 6.88 | met |
 | supply_current (uA) | at most 40 | 33.9 |  |  | met |
 | powerdown_current (nA) | at most 300 |  |  | 16.1 | met |
-| line_regulation (mV) | at most 1 | 0 | 0.003 | 0.005 | met |
-| testpin_shift (mV) | at most 0.5 | 0.0005 | 0.0031 | 0.0051 | met |
-| stability_core (deg) | at least 45 | 54.5 | 59.4 | 49.1 | met |
-| stability_prereg (deg) | at least 45 | 61.8 | 64 | 61.3 | met |
+| line_regulation (mV) | at most 1 | 0 | 0 | 0.002 | met |
+| testpin_shift (mV) | at most 0.5 | 0.0023 | 0.0045 | 0.0034 | met |
+| stability_core (deg) | at least 45 | 52.6 | 57.5 | 46.1 | met |
+| stability_prereg (deg) | at least 45 | 49.1 | 52 | | not measured at ff (operating point), pending |
 | stability_testbuf (deg) | at least 45 | 66.3 | | 60.3 | not measured at ss (operating point), pending |
-| startup_reference (V) | 0.784 to 0.816 | 0.79994 | 0.80116 | 0.79901 | met |
-| startup_idle_current (nA) | at most 20 | 0.0699 | 0.0501 | 3.26 | met |
-| drift_typical_stretch (ppm/C) | at most 15 | 2.48 |  |  | met (stretch) |
-| noise_stretch (uVrms) | at most 100 | 449 | 413 | 482 | missed (stretch), pending |
-| vreg_peak_wake (V, project row) | at most 1.98 | 1.81 | 1.83 | 1.8 | met |
-| vreg_peak_startup (V, project row) | at most 1.98 | 1.8 | 1.87 | 1.84 | met |
-| vccd_absent_current (nA, project row) | at most 300 | 0.619 | 0.44 | 12.3 | met |
+| startup_reference (V) | 0.784 to 0.816 | 0.80062 | 0.80178 | 0.79995 | met |
+| startup_idle_current (nA) | at most 20 | 0.0866 | 0.064 | 3.21 | met |
+| drift_typical_stretch (ppm/C) | at most 15 | 4.16 |  |  | met (stretch) |
+| noise_stretch (uVrms) | at most 100 | 451 | 411 | 487 | missed (stretch), pending |
+| vreg_peak_wake (V, project row) | at most 1.98 | 1.84 | 1.85 | 1.82 | met |
+| vreg_peak_startup (V, project row) | at most 1.98 | 1.87 | 1.9 | 1.89 | met |
+| vccd_absent_current (nA, project row) | at most 300 | 0.632 | 0.424 | 12.3 | met |
 | vreg_peak_supply (V, project row) | at most 1.98 | 1.94 | 1.94 | 1.92 | met |
-| supply_return (us, project row) | at most 50 | 6.99 | 9.2 | 5.77 | met |
-| vccd_lost_current (nA, project row) | at most 300 | 5 | 5.71 | 17.2 | met |
+| supply_return (us, project row) | at most 50 | 7.95 | 9.13 | 5.64 | met |
+| vccd_lost_current (nA, project row) | at most 300 | 6.66 | 7.23 | 18.9 | met |
+| core_vref (V, project row of signoff/arlumo_core.toml, extracted core alone) | 0.784 to 0.816 | 0.80087 | 0.8021 | 0.80031 | met |
 | model_agreement, logic and flow rows | | | | | not built yet, pending |
 
 | Corner | Process | vddio | vccd | Temperature | Resistors and capacitors |
@@ -133,7 +134,8 @@ capacitors, and joins them on met3 and met4:
 
 The picture in doc/arlumo_core.png is written by the same script. The GDS is never committed.
 signoff/arlumo_core.toml holds the core alone: DRC in KLayout's deck and Magic's full rules, LVS,
-and the core deck benches/core.sp at tt, ss and ff. In signoff/arlumo.toml the core has its layout,
+the core deck benches/core.sp at tt, ss and ff, and the planted layout fault. Its own run ends in
+SIGNOFF PASS, with the core drawn on 88,039 um2 (its LVS figure). In signoff/arlumo.toml the core has its layout,
 so every whole-circuit bench simulates the extracted core (Magic, wiring capacitance) with the
 other blocks on the schematic.
 

@@ -58,6 +58,8 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 
 **Three mismatch samples stayed on the follower at -40 C.** The first full run on the extracted core refused samples 5, 10 and 13 of the 20 at tt (tester_trim, signoff run): at the -40 C anchor the start-up had not released after 30 us. In sample 5 vref sat at 0.779 V, the follower held vreg at 1.659 V and the pass gate rested at the clamp's level. The pre-regulator's amplifier balanced with its feedback 41 mV below vref, an input offset of its w 1, l 2 thick-oxide pair and loads, so its target of about 1.66 V lay on the follower's stack and vreg never rose the 50 mV above the stack that the cut-off needs. The step between the follower (1.67 V at tt and -40 C) and the regulated vreg (2.25 times vref) has to hold vref's own spread times 2.25 as well as these two offsets. Enlarging the amplifier's devices about eight times in area (pair w 4, l 4, loads and mirrors w 4, l 8 and w 4, l 4) cut sample 5's offset to 12 mV and released samples 10 and 13, but sample 5 then stopped 54 mV above the stack, at the cut-off's own threshold. The cut-off's comparator now has larger devices at a ratio of two (about 25 mV), and all three samples release at -40 C (private reruns of their anchor decks under the sign-off's simulator settings, extracted core).
 
+**A brown-out to 2.6 V killed the core after the amplifier grew.** With the larger pre-regulator amplifier, the supply bench's brown-out to 2.6 V at tt returned only after 56.3 us (supply_return, limit 50). The brown-out comparator starved the core as designed, the re-arm cleared the latch and held the pass gate, but isense kept its charge from the running state. As soon as starved fell again, about 0.4 us later, the set path saw health and isense both high and set the latch before the follower had come back. vreg then decayed with the pass gate held and the follower cut, and only the vreg-lost detector woke the core, near 100 us (private rerun of the tt case, extracted core). A thick-oxide switch now clears isense while starved is high. The core rides the follower through the brown-out and vref is back within 1 mV 7.95 us after vddio returns (supply, tt, extracted core).
+
 ## Pre-regulator and level shifters
 
 **vreg overstressed on supply steps.** On the supply bench the first pre-regulator let vreg rise by 0.40 V on a 0.6 V step of vddio in 100 ns and sag by 0.36 V on the step back (ff, schematic), and peak at 2.23 V and dip to 1.44 V at tt. The pass gate is held to vreg by the Miller capacitor, and the amplifier's tail (about 0.8 uA) cannot move it by 0.6 V within the edge. A slew boost now compares a 1/190 copy of the pass current with a copy held for about 0.5 us, pulls the gate up when the copy exceeds 1.25 times the held value and down below two thirds of it, and mirrors the excess or shortfall into the gate. A 32 fF capacitor from vddio into the fast copy's diode advances both sides by about 0.2 uA during an edge. With the boost the steps move vreg by at most 0.12 V up and 0.126 V down, counting the swing after each edge (supply bench, tt, ss and ff, schematic), and stab_prereg keeps 59.5 to 63.1 deg.
@@ -109,6 +111,12 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 - A nodeset holding the boost disarmed: tt and ff failed, ss passed, and moving the line within the deck changed which corners passed.
 - A retry of the operating point with the vreg nodeset moved by 1 % either way: ss still failed.
 The buffer itself did not change, and the margins at tt and ff are unchanged. The row stays on the pending list. A deck that takes every nodeset from the settled transient, as the drift bench does, is the likely fix.
+
+**Pre-regulator's loop-gain point lost after the amplifier grew (open).** Once the pre-regulator's error amplifier had its larger devices (see Start-up), stab_prereg at tt fell back from its nodesets to the transient operating point, which lands in the zero-current state. Three attempts were made, each run at tt, ss and ff (signoff sim, extracted core), and the third is in the bench.
+- Fixed starting values for the amplifier's diode and tail nodes: tt 49.1 deg and ff 49.6 deg, ss failed.
+- The same nodes started from the deck's own wake-up, like the loop nodes: tt 49.1 deg and ss 52.0 deg, ff failed. This is the bench as it stands, and the three crossings measure 48.5 to 51.5 deg with it.
+- A transient operating point (optran) from those starting values at ff: it also ended in the zero-current state.
+The margin itself fell from about 62 to about 49 deg with the larger amplifier, still above the 45 deg limit at every corner and crossing measured. The row stays on the pending list at ff.
 
 ## Layout
 
