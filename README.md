@@ -132,7 +132,8 @@ capacitors, and joins them on met3 and met4:
 | PMOS | layout/core_pmos.py | both mirror banks interdigitated with a dummy at each end, the squared-current mirror, the replica feeds, both amplifiers' lvt input pairs as A B B A quads with dummies, the test buffer's feed switch |
 | NMOS | layout/core_nmos.py | the amplifier loads and the flat mirror as A B B A with dummies, the gain devices, replicas and preset switches, the sinks with their thick-oxide cascodes, the trim switches and drivers, and the squarer's four devices each in its own p-well over deep n-well |
 
-The picture in doc/arlumo_core.png is written by the same script. The GDS is never committed.
+A p-tap guard ring on vss surrounds the whole core. The picture in doc/arlumo_core.png is written by
+the same script. The GDS is never committed.
 signoff/arlumo_core.toml holds the core alone: DRC in KLayout's deck and Magic's full rules, LVS,
 the core deck benches/core.sp at tt, ss and ff, and the planted layout fault. Its own run ends in
 SIGNOFF PASS, with the core drawn on 88,039 um2 (its LVS figure). In signoff/arlumo.toml the core has its layout,

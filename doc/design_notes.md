@@ -138,10 +138,21 @@ Kit facts met while drawing, beyond those in the tool notes we started from:
 
 ## Crossings of the corners
 
-We ran the wake, startup and supply benches once, outside CI, through a private configuration that adds corners to the project's own (signoff sim, schematic, on the netlists of the final commit):
+We ran each block's shortest bench once, outside CI, at the crossings that the specification's ranges allow, through private configurations that add corners to signoff/arlumo.toml and signoff/arlumo_core.toml (signoff sim, extracted core with the other blocks on the schematic, netlists and layout of the commit that lists these misses). Slow and cold at low supply (ss, -40 C, 3.0 V, high resistors and capacitors) is the ss corner of every sign-off run and is not repeated here. The wake and supply benches were run as well, since they exercise the start-up, the pre-regulator and the level shifters together.
 
-| Crossing | Rows met | Misses |
-|---|---|---|
-| ff, 125 C, 3.0 V, low resistors and capacitors | vref, power-down current, start-up rows, every vreg peak (at most 1.92 V), supply returns (at most 5.8 us), current after vccd loss (15.3 nA) | wake_time 10.29 us at -40 C, 4 of 10 windows above 10 us |
+| Bench | ss, -40 C, 3.0 V, low R and C | ff, 125 C, 3.6 V, high R and C | ff, 125 C, 3.0 V, low R and C |
+|---|---|---|---|
+| core (vref_v) | 0.8016 V | 0.8012 V | 0.8003 V |
+| stab_core | 49.1 deg | 53.8 deg | 45.9 deg |
+| stab_prereg | 48.5 deg | 51.5 deg | 49.3 deg |
+| stab_testbuf | not measured (operating point) | 66.0 deg | 60.4 deg |
+| testpin | 0.0027 mV | 0.0057 mV | 0.0035 mV |
+| startup | vref 0.8014 V, idle 0.064 nA, vreg peak 1.88 V | vref 0.8008 V, idle 3.21 nA, vreg peak 1.84 V | vref 0.7999 V, idle 2.72 nA, vreg peak 1.89 V |
+| supply | vreg peak 1.95 V, return 6.74 us, 5.8 nA after vccd loss | 1.93 V, 7.56 us, 20.8 nA | 1.92 V, 5.64 us, 17.0 nA |
+| wake | 7.76 us, vreg peak 1.84 V | 10.22 us at 125 C, missed | not settled at -40 C, missed; 7.23 us at 125 C |
 
-The wake_time miss is listed on the pending list. The supply current of 45.2 uA there is not a row at that crossing (the specification holds it at tt). The crossings of ss with low resistors and capacitors and of ff with high ones, and the single-block benches (stab_core, stab_prereg, stab_testbuf, testpin) at the crossings, were not run on the final netlists.
+Two misses are on the pending list. At ff, 3.0 V and -40 C the follower gives about 1.48 V, and vref crawls from 0.66 to 0.77 V through the first 30 us window before the start-up re-arms. First-window reruns of that case with the pre-regulator's former amplifier, with the former cut-off comparator, and without the isense clear (private copies of the deck) all stayed below 0.8 V within 40 us, and the last one died, so the low follower level at that crossing is the cause rather than the changes of this issue. The session before had measured 10.29 us there on the schematic. At ff, 3.6 V and 125 C with high resistors and capacitors one window of ten takes 10.22 us. The supply current of 44.5 uA at ff, 3.0 V and 125 C is not a row at that crossing (the specification holds it at tt).
+
+## Tester flow over 100 samples
+
+`make tester-trim SEED=7 SAMPLES=100` was started on the final netlists and the extracted core with two jobs, and stopped after 6 samples when the session's time ran short. Its worst drift, the spread of codes, the count of samples moved to a worse drift than code 1000 and vref at 27 C after trim are not recorded. An earlier start on the schematic of the session before was stopped too, and its samples ran on netlists that have since changed. The 20 samples of every sign-off run give 5.18 to 51.3 ppm/C (signoff run, extracted core).
