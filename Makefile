@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 CORNER ?= tt
 TEMP ?= 27
 CODE ?= 1000

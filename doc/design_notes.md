@@ -120,6 +120,8 @@ The margin itself fell from about 62 to about 49 deg with the larger amplifier, 
 
 **The sign-off takes 32 minutes on the extracted core.** .ci/run on a clean clone of the commit that lists the crossing misses took 32.2 minutes on 8 cores with an empty HOME, against 17 to 26 minutes on the schematic core, so it misses the 30 minutes that CI should take. The extracted core carries about 1,500 coupling capacitors, most below 0.1 fF, and the 20 mismatch samples of tester_trim take most of the time. Neither a leaner extraction nor a shorter tester flow was tried yet.
 
+**make bench failed under the default shell.** The bench targets turn CODE into a number with bash's base syntax, which /bin/sh refuses, so `make bench` and `make pex-bench` stopped before the simulator ran. CI never calls them, so no run showed it. The Makefile now sets its shell to bash, and `make pex-bench CORNER=ff TEMP=125` runs the wake bench on the extracted core (6.69 us worst window).
+
 ## Layout
 
 The core is drawn by layout/arlumo_core.py with klayout.db. Four parts, each a script of its own in layout/, hold the PNP array, the resistor arrays, the PMOS rows and the NMOS row with the squarer's wells, and the top script places them with the two MIM capacitors. Inside a part, every net runs on a met2 track of its own in a channel, in an order written out in the part. Between parts, each net has one met4 track in a band across the core, and met3 drops join the parts' met2 pads to it. The script stops if two drops of different nets come closer than 0.8 um.
