@@ -11,6 +11,5 @@
 .nodeset v(xdut.xmacro.xstartup.starved)=0 v(xdut.xmacro.xstartup.brown)=0 v(xdut.xmacro.xstartup.lost)=0
 * The pre-regulator's amplifier, whose large devices left the operating point to the transient
 * fallback, which lands in the zero-current state. The decks take these levels from their wake-up.
-.param running_amp_in=0.95 running_tail=2 running_up_mirror=2
 .nodeset v(xdut.xmacro.xprereg.up_in)={running_amp_in} v(xdut.xmacro.xprereg.down_in)={running_amp_in}
 .nodeset v(xdut.xmacro.xprereg.tail)={running_tail}

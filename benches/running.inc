@@ -9,6 +9,7 @@
 .nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.prereg_gate)={running_gate}
 .param running_ve1=0.7 running_r1_top=0.7 running_r2_top=0.7 running_ctat_gate=0.6
 .param running_gain_ptat=0.5 running_gain_ctat=0.6
+.param running_amp_in=0.95 running_tail=2 running_up_mirror=2
 .nodeset v(xdut.xmacro.ve1)={running_ve1} v(xdut.xmacro.r1_top)={running_r1_top}
 + v(xdut.xmacro.xcore.r2_top)={running_r2_top} v(xdut.xmacro.xcore.ctat_gate)={running_ctat_gate}
 + v(xdut.gain_ptat)={running_gain_ptat} v(xdut.gain_ctat)={running_gain_ctat}

@@ -81,7 +81,7 @@ Every figure below comes from `signoff run signoff/arlumo.toml` on the commit th
 | vreg_peak_supply (V, project row) | at most 1.98 | 1.94 | 1.94 | 1.92 | met |
 | supply_return (us, project row) | at most 50 | 7.95 | 9.13 | 5.64 | met |
 | vccd_lost_current (nA, project row) | at most 300 | 6.66 | 7.23 | 18.9 | met |
-| core_vref (V, project row of signoff/arlumo_core.toml, extracted core alone) | 0.784 to 0.816 | 0.80087 | 0.8021 | 0.80031 | met |
+| core_vref (V, project row, `signoff run signoff/arlumo_core.toml` on the same commit, extracted core alone) | 0.784 to 0.816 | 0.80087 | 0.8021 | 0.80031 | met |
 | model_agreement, logic and flow rows | | | | | not built yet, pending |
 
 | Corner | Process | vddio | vccd | Temperature | Resistors and capacitors |
