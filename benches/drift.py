@@ -36,7 +36,7 @@ ANCHOR_TOLERANCE = 0.5e-3
 # A starved or current-limited rail also leaves vref between 0.7 and 0.9 V, so at every anchor the
 # start-up must have released (isense high) and vreg must lie in its running window. The
 # pre-regulator's own offset moves vreg by up to about 0.1 V in mismatch samples.
-VREG = "xdut.xmacro.vreg"
+VREG = "xdut.vreg"
 ISENSE = "xdut.xmacro.isense"
 VREG_RANGE = (1.6, 1.98)
 # An operating point can still land on the zero-current state in a mismatch sample. Such a point is

@@ -22,13 +22,13 @@ ctester atest 0 100p
 set num_threads=1
 
 * WAKE-UP
-save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
+save v(xdut.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top) v(xdut.xmacro.xcore.r2_top) v(xdut.xmacro.xcore.ctat_gate)
 + v(xdut.gain_ptat) v(xdut.gain_ctat) v(xdut.xmacro.xprereg.up_in) v(xdut.xmacro.xprereg.tail)
 + v(xdut.xmacro.xprereg.up_mirror)
 tran 20n 40u
 let last = length(v(vref)) - 1
-let woken_vreg = v(xdut.xmacro.vreg)[last]
+let woken_vreg = v(xdut.vreg)[last]
 let woken_vref = v(vref)[last]
 let woken_kick = v(xdut.xmacro.kick)[last]
 let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
@@ -66,7 +66,7 @@ reset
 delete all
 op
 let vref_op = v(vref)
-let vreg_op = v(xdut.xmacro.vreg)
+let vreg_op = v(xdut.vreg)
 
 * OUTPUT NOISE
 * Sparse, not KLU, because KLU breaks .noise. Fully-on nfet_g5v0d10v5 switches in the test buffer

@@ -5,7 +5,7 @@
 * the corner starts from the running state. With the supply nodes alone the operating point at
 * ss fell into the zero-current state, so the loop nodes are set too.
 .param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
-.nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
+.nodeset v(xdut.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
 .nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.prereg_gate)={running_gate}
 .param running_ve1=0.7 running_r1_top=0.7 running_r2_top=0.7 running_ctat_gate=0.6
 .param running_gain_ptat=0.5 running_gain_ctat=0.6

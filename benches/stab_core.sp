@@ -16,7 +16,7 @@ ctester atest 0 100p
 * PROBED MACRO
 * arlumo with both core loops joined through probes, so that the macro keeps its node names
 .subckt arlumo_probed vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
-xmacro vddio vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
+xmacro vddio vddio vreg vreg vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
 + amp_ptat gain_ptat amp_ctat gain_ctat prereg_gate prereg_gate atest arlumo_macro
 vprobe_ptat amp_ptat gain_ptat 0
 vprobe_ctat amp_ctat gain_ctat 0
@@ -33,12 +33,12 @@ iinject_ctat 0 xdut.amp_ctat dc 0 ac 0
 set num_threads=1
 
 * WAKE-UP
-save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
+save v(xdut.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top) v(xdut.xmacro.xcore.r2_top) v(xdut.xmacro.xcore.ctat_gate)
 + v(xdut.gain_ptat) v(xdut.gain_ctat)
 tran 20n 40u
 let last = length(v(vref)) - 1
-let woken_vreg = v(xdut.xmacro.vreg)[last]
+let woken_vreg = v(xdut.vreg)[last]
 let woken_vref = v(vref)[last]
 let woken_kick = v(xdut.xmacro.kick)[last]
 let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
@@ -66,12 +66,12 @@ alterparam running_gain_ctat=$&woken_gain_ctat
 reset
 
 * OPERATING POINT
-save v(vref) v(xdut.xmacro.vreg) v(xdut.amp_ptat) v(xdut.gain_ptat)
+save v(vref) v(xdut.vreg) v(xdut.amp_ptat) v(xdut.gain_ptat)
 + v(xdut.amp_ctat) v(xdut.gain_ctat)
 + i(v.xdut.vprobe_ptat) i(v.xdut.vprobe_ctat) v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top)
 op
 let vref_op = v(vref)
-let vreg_op = v(xdut.xmacro.vreg)
+let vreg_op = v(xdut.vreg)
 
 * DOUBLE INJECTION, PTAT LOOP, THEN CTAT LOOP
 * The probe files are written only from the running state, so a bad operating point leaves the

@@ -17,7 +17,7 @@ ctester atest 0 100p
 * arlumo with the pre-regulator's loop joined through the probe, so that the macro keeps its node
 * names
 .subckt arlumo_probed vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
-xmacro vddio vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
+xmacro vddio vddio vreg vreg vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
 + gain_ptat gain_ptat gain_ctat gain_ctat prereg_amplifier prereg_gate atest arlumo_macro
 vprobe_prereg prereg_amplifier prereg_gate 0
 .ends arlumo_probed
@@ -33,13 +33,13 @@ iinject 0 xdut.prereg_amplifier dc 0 ac 0
 set num_threads=1
 
 * WAKE-UP
-save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
+save v(xdut.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(xdut.xmacro.ve1) v(xdut.xmacro.r1_top) v(xdut.xmacro.xcore.r2_top) v(xdut.xmacro.xcore.ctat_gate)
 + v(xdut.gain_ptat) v(xdut.gain_ctat) v(xdut.xmacro.xprereg.up_in) v(xdut.xmacro.xprereg.tail)
 + v(xdut.xmacro.xprereg.up_mirror)
 tran 20n 40u
 let last = length(v(vref)) - 1
-let woken_vreg = v(xdut.xmacro.vreg)[last]
+let woken_vreg = v(xdut.vreg)[last]
 let woken_vref = v(vref)[last]
 let woken_kick = v(xdut.xmacro.kick)[last]
 let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
@@ -73,11 +73,11 @@ alterparam running_up_mirror=$&woken_up_mirror
 reset
 
 * OPERATING POINT
-save v(vref) v(xdut.xmacro.vreg) v(xdut.prereg_amplifier) v(xdut.prereg_gate)
+save v(vref) v(xdut.vreg) v(xdut.prereg_amplifier) v(xdut.prereg_gate)
 + i(v.xdut.vprobe_prereg)
 op
 let vref_op = v(vref)
-let vreg_op = v(xdut.xmacro.vreg)
+let vreg_op = v(xdut.vreg)
 
 * DOUBLE INJECTION
 * The probe files are written only from the running state, so a bad operating point leaves the

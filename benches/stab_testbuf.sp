@@ -20,7 +20,7 @@ ctester atest 0 {ctester}
 * PROBED MACRO
 * arlumo with the buffer's loop joined through the probe, so that the macro keeps its node names
 .subckt arlumo_probed vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
-xmacro vddio vddio vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
+xmacro vddio vddio vreg vreg vccd vss vref atest pd code3 code2 code1 code0 sel2 sel1 sel0
 + gain_ptat gain_ptat gain_ctat gain_ctat prereg_gate prereg_gate buffer_out arlumo_macro
 vprobe_buffer buffer_out atest 0
 .ends arlumo_probed
@@ -35,7 +35,7 @@ iinject 0 xdut.buffer_out dc 0 ac 0
 * and its last values become the nodesets of the operating point at this corner.
 .param running_vreg=1.8 running_vref=0.8 running_kick=0.56 running_prereg=2 running_gate=2
 .param running_atest=0.8 running_testbuf=2 running_stage=0.5 running_ctat=0.5
-.nodeset v(xdut.xmacro.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
+.nodeset v(xdut.vreg)={running_vreg} v(vref)={running_vref} v(xdut.xmacro.kick)={running_kick}
 .nodeset v(xdut.xmacro.ibias_prereg)={running_prereg} v(xdut.prereg_gate)={running_gate}
 .nodeset v(atest)={running_atest} v(xdut.xmacro.tin)={running_vref} v(xdut.xmacro.ibias_testbuf)={running_testbuf}
 .nodeset v(xdut.xmacro.xbuffer.stage)={running_stage} v(xdut.xmacro.xcore.ctat_gate)={running_ctat}
@@ -55,11 +55,11 @@ iinject 0 xdut.buffer_out dc 0 ac 0
 set num_threads=1
 
 * WAKE-UP
-save v(xdut.xmacro.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
+save v(xdut.vreg) v(vref) v(xdut.xmacro.kick) v(xdut.xmacro.ibias_prereg) v(xdut.prereg_gate)
 + v(atest) v(xdut.xmacro.ibias_testbuf) v(xdut.xmacro.xbuffer.stage) v(xdut.xmacro.xcore.ctat_gate)
 tran 20n 40u
 let last = length(v(vref)) - 1
-let woken_vreg = v(xdut.xmacro.vreg)[last]
+let woken_vreg = v(xdut.vreg)[last]
 let woken_vref = v(vref)[last]
 let woken_kick = v(xdut.xmacro.kick)[last]
 let woken_prereg = v(xdut.xmacro.ibias_prereg)[last]
@@ -84,7 +84,7 @@ alterparam running_ctat=$&woken_ctat
 * OPEN PIN, THEN TESTER LOAD
 * An open pin is 1e15 ohm and 1 aF. The nodesets come from the loaded wake-up, which differs
 * from the open pin only by the 80 nA that the tester resistor draws.
-save v(vref) v(atest) v(xdut.xmacro.vreg) v(xdut.buffer_out)
+save v(vref) v(atest) v(xdut.vreg) v(xdut.buffer_out)
 + i(v.xdut.vprobe_buffer)
 foreach resistance 1e15 10e6
   if $resistance gt 1e9
@@ -98,7 +98,7 @@ foreach resistance 1e15 10e6
   reset
   op
   let vref_op = v(vref)
-  let vreg_op = v(xdut.xmacro.vreg)
+  let vreg_op = v(xdut.vreg)
   let follow_op = v(atest) - v(vref)
   if vref_op lt 0.75 | vref_op gt 0.85 | vreg_op lt 1.7 | vreg_op gt 1.9 | abs(follow_op) gt 0.02
     echo "Error: stab_testbuf: $load, the operating point is off the running state (vref $&vref_op V, atest - vref $&follow_op V)"

@@ -29,7 +29,7 @@ ctester atest 0 100p
 .control
 set num_threads=1
 set numdgt=12
-save v(vref) v(xdut.xmacro.vreg) v(vddio) v(vccd) i(vvddio)
+save v(vref) v(xdut.vreg) v(vddio) v(vccd) i(vvddio)
 
 * A failed measure keeps the value its name held, so each one starts from an impossible value
 * and is checked after. The running value at vdd passes from the steps case to the ramp in a
@@ -144,8 +144,8 @@ foreach case 0 1 2 3 4
 
     let vreg_peak_v = -10
     let vreg_low_v = -10
-    meas tran vreg_peak_v max v(xdut.xmacro.vreg) from=$&begin to=$&end_of_record
-    meas tran vreg_low_v min v(xdut.xmacro.vreg) from=$&begin to=$&end_of_record
+    meas tran vreg_peak_v max v(xdut.vreg) from=$&begin to=$&end_of_record
+    meas tran vreg_low_v min v(xdut.vreg) from=$&begin to=$&end_of_record
     if vreg_peak_v lt -5 | vreg_low_v lt -5
       echo "Error: supply: $name, event $&k: the vreg measures failed"
     end
@@ -155,7 +155,7 @@ foreach case 0 1 2 3 4
 * edge, printed without a row.
     if $case = 0
       let vreg_before = -10
-      meas tran vreg_before avg v(xdut.xmacro.vreg) from=$&before to=$&begin
+      meas tran vreg_before avg v(xdut.vreg) from=$&before to=$&begin
       if vreg_before lt -5
         echo "Error: supply: $name, event $&k: the vreg level before the event was not found"
       end

@@ -34,7 +34,7 @@ ctester atest 0 100p
 .control
 set num_threads=1
 set numdgt=12
-save v(vref) v(xdut.xmacro.vreg) i(vvddio)
+save v(vref) v(xdut.vreg) i(vvddio)
 tran 5n $&stop
 
 * POWER-DOWN CURRENT
@@ -48,7 +48,7 @@ meas tran vref_v avg v(vref) from=$&settled_from to=$&sleep1
 meas tran run_current avg i(vvddio) from=$&settled_from to=$&sleep1
 let iddio_ua = -1e6*run_current
 echo "iddio_ua = $&iddio_ua"
-meas tran vreg_peak_v max v(xdut.xmacro.vreg)
+meas tran vreg_peak_v max v(xdut.vreg)
 
 * SETTLING RECORD
 * The post script cuts one record for each enable edge, from the edge to the next sleep, and holds

@@ -252,3 +252,8 @@ and replace parts of R16 and R17.
      - Fatal
      - The health detector also re-arms when vreg falls below the core's need.
      - supply bench, brown-outs to 2.0, 2.2 and 2.6 V
+   * - R34
+     - Core running. The detectors drew 0.83 to 1.65 uA from vreg, uncounted by the startup bench.
+     - Serious
+     - Full detector currents until settled, then a trickle of nanoamperes.
+     - startup bench, both supplies

@@ -1,4 +1,4 @@
-.subckt arlumo_startup vddio vss vreg vref ve1 divided pd_hv pd_hv_b isense kick preset
+.subckt arlumo_startup vddio vss vreg vref ve1 divided ibias pd_hv pd_hv_b isense kick preset
 
 * BIAS
 * Runs only while pd is low and the latch has not released.
@@ -91,20 +91,38 @@ xlost_pull lost vreg lost_top2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 as
 xlost_sense lost vreg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xrearm_lost run lost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* SETTLE DELAY
+* settled rises from vss to vddio on a small bias copy after release, and some microseconds later
+* cuts the brown-out detector's full tail. On a slow supply ramp the release can come with vddio
+* just above the brown-out threshold, and the full tail must still catch an overshoot of vref at
+* the take-over. The copy stops once the capacitor reaches vddio.
+xsettle_switch settle_feed run_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsettle_copy settled ibias settle_feed vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about 1/40 of the bias master
+xsettle_cap settled vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF
+xsettle_clear settled run_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, as it holds vddio off at 125 C
+
 * HEALTH DETECTOR ON VREG
 * health is high while the core's PTAT current flows and vreg stands about one lvt threshold
-* above ve1, the headroom of each core amplifier's input pair. The PTAT copy must beat a sink of
-* 0.3 of itself through the lvt device, which sets the threshold near 1.45 V at ss, -40 C and
-* 1.1 V at tt. A dead core lets its mirror gates rise to vreg, which turns on the dead sink.
+* above ve1, the headroom of each core amplifier's input pair. Until release the PTAT copy must
+* beat a sink of about a third of itself through the lvt device, which sets the threshold near
+* 1.45 V at ss, -40 C and 1.1 V at tt. The sink is a copy of the pre-regulator's bias, itself a
+* PTAT copy, because a switched copy on the core's mirror gates disturbs the PTAT loop. A dead
+* core lets those gates rise to vreg, which turns on the dead sink.
 xhealth_headroom health_mid ve1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ wide, so the follower's 1.51 V at ss, -40 C counts as healthy
 xhealth_copy health kick health_mid vreg sky130_fd_pr__pfet_01v8 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ one PTAT unit
-xhealth_bias health_bias kick vreg vreg sky130_fd_pr__pfet_01v8 w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 0.3 of a unit
+xhealth_switch health_feed run vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off once released
+xhealth_bias health_bias ibias health_feed vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.19 of the bias master, about a third of the copy
 xhealth_diode health_bias health_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhealth_sink health health_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xhealth_dead health kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ off at the running gate level of 0.5 to 0.63 V
+xhealth_dead health kick ve1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ source on ve1, since kick's running level leaks through it from vss at ff, 125 C
 * Hysteresis. A quarter more sink while starved, so that health returns only with margin.
 xhealth_hysteresis health health_bias health_extra vss sky130_fd_pr__nfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhealth_extra health_extra starved vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Once released the sink is about 0.4 of the brown-out detector's tail, which falls to a trickle
+* once settled. With so small a sink health falls only once vreg has sagged well below the core's
+* need, so a core that starves after release is re-armed by the brown-out or vreg-lost detector.
+xhealth_trickle health brown_mirror health_trickle_low vss sky130_fd_pr__nfet_01v8 w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhealth_trickle_enable health_trickle_low run vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstarved_p starved health vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstarved_n starved health vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -112,10 +130,22 @@ xstarved_n starved health vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218
 * vddio below about 2.67 V (divided, 0.3 of vddio, from the pre-regulator), under the supply
 * range, counts as a starved core. The start-up then re-arms and hands over again once vddio
 * returns, because the pass gate cannot follow a return of 1 V or more in 1 us from dropout
-* without lifting vreg above 1.98 V.
-xbrown_tail brown_tail kick vreg vreg sky130_fd_pr__pfet_01v8 w=2.5 l=10 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ half a PTAT unit
-xbrown_reference brown_mirror vref brown_tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xbrown_supply brown divided brown_tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* without lifting vreg above 1.98 V. Until the core has settled the tail is half a PTAT unit,
+* from the pre-regulator's bias. After that only a trickle flows, so a brown-out takes longer to
+* show, and the re-arm brings the full tail back.
+xbrown_switch brown_feed settled vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off once settled
+xbrown_tail brown_tail ibias brown_feed vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.3 of the bias master, half a PTAT unit
+* trickle, about 1/360 of the bias master at tt, in eight long devices
+xbrown_trickle1 trickle1 ibias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbrown_trickle2 trickle2 ibias trickle1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbrown_trickle3 trickle3 ibias trickle2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbrown_trickle4 trickle4 ibias trickle3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbrown_trickle5 trickle5 ibias trickle4 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbrown_trickle6 trickle6 ibias trickle5 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbrown_trickle7 trickle7 ibias trickle6 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbrown_trickle8 brown_tail ibias trickle7 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xbrown_reference brown_mirror vref brown_tail vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, as its gate charge reaches vref when the tail drops
+xbrown_supply brown divided brown_tail vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbrown_diode brown_mirror brown_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbrown_load brown brown_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbrown_pull health brown vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ overrides the health copy

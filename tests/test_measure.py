@@ -693,7 +693,7 @@ def write_raw(path, names, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-ANCHOR_NAMES = [("v(vref)", "voltage"), ("v(xdut.xmacro.vreg)", "voltage"), ("i(vvddio)", "current"),
+ANCHOR_NAMES = [("v(vref)", "voltage"), ("v(xdut.vreg)", "voltage"), ("i(vvddio)", "current"),
                 ("v(vddio)", "voltage"), ("v(xdut.xmacro.xcore.xq1.x#base)", "voltage"),
                 ("v(xdut.xmacro.xcore.xstring.bar3)", "voltage"), ("v(code3)", "voltage")]
 
@@ -702,7 +702,7 @@ def test_anchor_reads_last_point_of_node_voltages(tmp_path):
     write_raw(tmp_path / "a.raw", ANCHOR_NAMES, [[29e-6, 0.7, 1.7, -2e-5, 3.3, 0.1, 0.0, 1.8],
                                                  [30e-6, 0.8, 1.8, -3e-5, 3.3, 0.2, 1.8, 1.8]])
     nodes = drift.read_anchor(tmp_path / "a.raw")
-    assert nodes == {"vref": 0.8, "xdut.xmacro.vreg": 1.8, "xdut.xmacro.xcore.xstring.bar3": 1.8}
+    assert nodes == {"vref": 0.8, "xdut.vreg": 1.8, "xdut.xmacro.xcore.xstring.bar3": 1.8}
 
 
 def test_anchor_refuses_cut_or_garbled_raw(tmp_path):

@@ -55,33 +55,33 @@ outputs pd, code and sel as its ports.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/arlumo.toml` on the commit that clears isense on a re-arm (tt, ss and ff, see the corner table below). In that run the core is the extracted layout (Magic, wiring capacitance, doc/arlumo_core.png) and every other block is the schematic, so drift_best_code and wake_time are judged on the extracted core as the specification asks. The run ended with every failing item on signoff/pending. Each column shows the worst value at that corner, and drift_trimmed shows the spread of its 20 mismatch samples.
+Every figure below comes from `signoff run signoff/arlumo.toml` on the netlists of the commit that runs the start-up's detectors on a trickle once the core runs (tt, ss and ff, see the corner table below), except stability_prereg. That run gave no value for stability_prereg at tt, and its figures come from `signoff sim signoff/arlumo.toml stab_prereg` once benches/latches.inc started the start-up's trickle nodes from their running levels. In both runs the core is the extracted layout (Magic, wiring capacitance, doc/arlumo_core.png) and every other block is the schematic, so drift_best_code and wake_time are judged on the extracted core as the specification asks. The run ended with every failing item on signoff/pending. Each column shows the worst value at that corner, and drift_trimmed shows the spread of its 20 mismatch samples.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | vref_typical (V) | 0.796 to 0.804 | 0.80062 |  |  | met |
 | vref_corners (V) | 0.784 to 0.816 | 0.80062 | 0.80178 | 0.79995 | met |
 | drift_best_code (ppm/C) | at most 30 | 4.16 | 5.53 | 3.17 | met |
-| drift_trimmed (ppm/C, 20 samples) | at most 60 | 5.18 to 51.3 |  |  | met |
-| wake_time (us, -40 and 125 C) | at most 10 | 8.32 | 9.49 | 6.88 | met |
-| supply_current (uA) | at most 40 | 33.9 |  |  | met |
+| drift_trimmed (ppm/C, 20 samples) | at most 60 | 5.13 to 51.3 |  |  | met |
+| wake_time (us, -40 and 125 C) | at most 10 | 7.44 | 9.45 | 6.78 | met |
+| supply_current (uA) | at most 40 | 32.8 |  |  | met |
 | powerdown_current (nA) | at most 300 |  |  | 16.1 | met |
-| line_regulation (mV) | at most 1 | 0 | 0 | 0.002 | met |
-| testpin_shift (mV) | at most 0.5 | 0.0023 | 0.0045 | 0.0034 | met |
-| stability_core (deg) | at least 45 | 52.6 | 57.5 | 46.1 | met |
-| stability_prereg (deg) | at least 45 | 49.1 | 52 | | not measured at ff (operating point), pending |
+| line_regulation (mV) | at most 1 | 0 | 0.028 | 0.002 | met |
+| testpin_shift (mV) | at most 0.5 | 0.0022 | 0.0041 | 0.0034 | met |
+| stability_core (deg) | at least 45 | 52.9 | 58.2 | 46.1 | met |
+| stability_prereg (deg) | at least 45 | 48.7 | 51.7 | 49.0 | met |
 | stability_testbuf (deg) | at least 45 | 66.3 | | 60.3 | not measured at ss (operating point), pending |
 | startup_reference (V) | 0.784 to 0.816 | 0.80062 | 0.80178 | 0.79995 | met |
-| startup_idle_current (nA) | at most 20 | 0.0866 | 0.064 | 3.21 | met |
+| startup_idle_current (nA, both supplies of the block) | at most 20 | 6.35 | 5.58 | 12.2 | met |
 | drift_typical_stretch (ppm/C) | at most 15 | 4.16 |  |  | met (stretch) |
 | noise_stretch (uVrms) | at most 100 | 451 | 411 | 487 | missed (stretch), pending |
-| vreg_peak_wake (V, project row) | at most 1.98 | 1.84 | 1.85 | 1.82 | met |
-| vreg_peak_startup (V, project row) | at most 1.98 | 1.87 | 1.9 | 1.89 | met |
-| vccd_absent_current (nA, project row) | at most 300 | 0.632 | 0.424 | 12.3 | met |
-| vreg_peak_supply (V, project row) | at most 1.98 | 1.94 | 1.94 | 1.92 | met |
-| supply_return (us, project row) | at most 50 | 7.95 | 9.13 | 5.64 | met |
-| vccd_lost_current (nA, project row) | at most 300 | 6.66 | 7.23 | 18.9 | met |
-| core_vref (V, project row, `signoff run signoff/arlumo_core.toml` on the same commit, extracted core alone) | 0.784 to 0.816 | 0.80087 | 0.8021 | 0.80031 | met |
+| vreg_peak_wake (V, project row) | at most 1.98 | 1.81 | 1.85 | 1.81 | met |
+| vreg_peak_startup (V, project row) | at most 1.98 | 1.82 | 1.88 | 1.89 | met |
+| vccd_absent_current (nA, project row) | at most 300 | 0.645 | 0.435 | 12.3 | met |
+| vreg_peak_supply (V, project row) | at most 1.98 | 1.94 | 1.95 | 1.92 | met |
+| supply_return (us, project row) | at most 50 | 7.24 | 9.04 | 6.07 | met |
+| vccd_lost_current (nA, project row) | at most 300 | 6.76 | 7.47 | 18.9 | met |
+| core_vref (V, project row, `signoff run signoff/arlumo_core.toml` on the commit that clears isense on a re-arm, extracted core alone, unchanged since) | 0.784 to 0.816 | 0.80087 | 0.8021 | 0.80031 | met |
 | model_agreement, logic and flow rows | | | | | not built yet, pending |
 
 | Corner | Process | vddio | vccd | Temperature | Resistors and capacitors |

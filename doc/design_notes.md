@@ -50,7 +50,7 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 
 **Squarer well junctions shifted vref by 33 mV.** The kit's p-well to deep n-well diode, placed for each of the squarer's isolated wells, drew 3 to 260 nA reverse current in the running circuit at tt and 27 C (about 1.5 pA in a deck of the diode alone at the same bias), which pulled vref to 0.767 V and kept the pre-regulator from taking over (private wake run, schematic). The wells are now estimated as 80 fF each to vreg, capacitance only, until the extracted core carries its own junctions.
 
-**Early release on a slow ramp left the core dead.** In the full sign-off run after the health detector went in, the 1 ms ramp at ff and 125 C (startup bench) and the 10 ms ramp at tt (supply bench) ended with vref at 0. At ff the pre-regulator took over near vddio = 2.2 V, where vref was still 0.57 V (the brown-out detector compares against vref, so it cannot see a low supply before vref settles). vreg then collapsed to 0.4 V within 20 us of the release, faster than the health detector on vreg could act. A thick-oxide detector on vddio now watches vreg and clears the latch once vreg falls below a thick threshold, and the start-up wakes the core again when vddio is higher. Its pull-up sits under two diodes, so with vreg present only leakage flows (startup idle current 3.3 nA at ff, startup bench, schematic). The startup bench then passes at ff with a vreg peak of 1.84 V.
+**Early release on a slow ramp left the core dead.** In the full sign-off run after the health detector went in, the 1 ms ramp at ff and 125 C (startup bench) and the 10 ms ramp at tt (supply bench) ended with vref at 0. At ff the pre-regulator took over near vddio = 2.2 V, where vref was still 0.57 V (the brown-out detector compares against vref, so it cannot see a low supply before vref settles). vreg then collapsed to 0.4 V within 20 us of the release, faster than the health detector on vreg could act. A thick-oxide detector on vddio now watches vreg and clears the latch once vreg falls below a thick threshold, and the start-up wakes the core again when vddio is higher. Its pull-up sits under two diodes, so with vreg present only leakage flows (3.3 nA at ff from the block's vddio port, startup bench, schematic). The startup bench then passes at ff with a vreg peak of 1.84 V.
 
 **Brown-out divider counted as start-up current.** The first brown-out detector had its 3.6 MOhm divider inside the start-up block, and the startup bench read 700 to 965 nA of idle current at ff (limit 20 nA). The divider now sits in the pre-regulator, switched off in power-down, and only its tap goes to the start-up's comparator.
 
@@ -59,6 +59,13 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 **Three mismatch samples stayed on the follower at -40 C.** The first full run on the extracted core refused samples 5, 10 and 13 of the 20 at tt (tester_trim, signoff run): at the -40 C anchor the start-up had not released after 30 us. In sample 5 vref sat at 0.779 V, the follower held vreg at 1.659 V and the pass gate rested at the clamp's level. The pre-regulator's amplifier balanced with its feedback 41 mV below vref, an input offset of its w 1, l 2 thick-oxide pair and loads, so its target of about 1.66 V lay on the follower's stack and vreg never rose the 50 mV above the stack that the cut-off needs. The step between the follower (1.67 V at tt and -40 C) and the regulated vreg (2.25 times vref) has to hold vref's own spread times 2.25 as well as these two offsets. Enlarging the amplifier's devices about eight times in area (pair w 4, l 4, loads and mirrors w 4, l 8 and w 4, l 4) cut sample 5's offset to 12 mV and released samples 10 and 13, but sample 5 then stopped 54 mV above the stack, at the cut-off's own threshold. The cut-off's comparator now has larger devices at a ratio of two (about 25 mV), and all three samples release at -40 C (private reruns of their anchor decks under the sign-off's simulator settings, extracted core).
 
 **A brown-out to 2.6 V killed the core after the amplifier grew.** With the larger pre-regulator amplifier, the supply bench's brown-out to 2.6 V at tt returned only after 56.3 us (supply_return, limit 50). The brown-out comparator starved the core as designed, the re-arm cleared the latch and held the pass gate, but isense kept its charge from the running state. As soon as starved fell again, about 0.4 us later, the set path saw health and isense both high and set the latch before the follower had come back. vreg then decayed with the pass gate held and the follower cut, and only the vreg-lost detector woke the core, near 100 us (private rerun of the tt case, extracted core). A thick-oxide switch now clears isense while starved is high. The core rides the follower through the brown-out and vref is back within 1 mV 7.95 us after vddio returns (supply, tt, extracted core).
+
+**The start-up drew about 1.2 uA from vreg once the core ran.** The startup bench read the start-up block's current from its vddio port alone, so it printed 0.06 to 3.2 nA while the block drew 1153 nA at tt, 833 nA at ss and 1654 nA at ff from vreg (startup bench with an ammeter in the block's vreg feed, extracted core, limit 20 nA). The health copy, the health bias and the brown-out tail, each a copy of the PTAT bank on vreg, carried all of it. The bench now counts both supplies, through a port of the macro for the block's vreg feed. The detectors keep their full currents only through the start-up. The health sink and the brown-out tail are now copies of the pre-regulator's bias, itself a PTAT copy on vddio. The health sink stops at release, the brown-out tail a few microseconds later on a small settle delay, and a trickle of a few nanoamperes from the same bias then runs the brown-out comparator and a sink of about 0.4 of it on health. The dead sink, which leaked 24 nA at ff and 125 C from kick's running level of 0.64 V, now has its source on ve1. Four attempts failed on the way (signoff sim, extracted core).
+- Both detectors on the trickle from release. The 1 ms ramp at tt peaked at 1.97 V and the 10 ms ramp at ss at 2.10 V. On a slow ramp the release can come with vddio just above the brown-out threshold, and the slow comparator then let vref overshoot at the take-over, where the full one had re-armed.
+- Full currents for some microseconds after release, from the former copies on kick switched off by the settle delay. The first wake took 13.3 us at tt and 14.0 us at ss, -40 C, since the switched copies' channel charge lands on the PTAT bank's gates after vref has settled.
+- Both full currents from the pre-regulator's bias, switched at the settle delay. The first wake took 21.8 us at tt. The health copy on kick changed its current and its channel charge at the switch, and the brown-out pair's gate charge reached vref.
+- The health sink off at release and a brown-out tail of 20 nA until settled. The first wake at ss, -40 C took 11.5 us, because the small tail left the comparator's output high after power-up, and a brown-out to 2.0 V at ff took vreg to 2.02 V, because the slow comparator let vref run further in each re-arm cycle during the dip.
+The brown-out tail is back to half a PTAT unit until settled, and its input pair is a quarter of its former width, so the switch-over moves vref by 0.14 to 0.29 mV at tt, ss and ff (wake, first window). The block now draws 6.35, 5.58 and 12.2 nA from both supplies at tt, ss and ff, the supply current at tt falls from 33.9 to 32.8 uA, and the slowest wake is 9.45 us at ss and 125 C (signoff run, extracted core). In a private deck at tt that forces a dead core (kick tied to vreg), a starved core (pass gate tied to vddio) and a lost vreg (vreg shorted), the macro returns to 0.8 V after each. The starved core is re-armed by the vreg-lost detector only once vreg has fallen to about 0.17 V, about 60 us later, as the former start-up did in the same deck (190.7 against 190.1 us).
 
 ## Pre-regulator and level shifters
 
@@ -112,11 +119,11 @@ Without the limit the peak after a 0.05 us sleep at ss and -40 C was 2.03 V agai
 - A retry of the operating point with the vreg nodeset moved by 1 % either way: ss still failed.
 The buffer itself did not change, and the margins at tt and ff are unchanged. The row stays on the pending list. A deck that takes every nodeset from the settled transient, as the drift bench does, is the likely fix.
 
-**Pre-regulator's loop-gain point lost after the amplifier grew (open).** Once the pre-regulator's error amplifier had its larger devices (see Start-up), stab_prereg at tt fell back from its nodesets to the transient operating point, which lands in the zero-current state. Three attempts were made, each run at tt, ss and ff (signoff sim, extracted core), and the third is in the bench.
+**Pre-regulator's loop-gain point lost after the amplifier grew.** Once the pre-regulator's error amplifier had its larger devices (see Start-up), stab_prereg at tt fell back from its nodesets to the transient operating point, which lands in the zero-current state. Three attempts were made, each run at tt, ss and ff (signoff sim, extracted core), and the third is in the bench.
 - Fixed starting values for the amplifier's diode and tail nodes: tt 49.1 deg and ff 49.6 deg, ss failed.
 - The same nodes started from the deck's own wake-up, like the loop nodes: tt 49.1 deg and ss 52.0 deg, ff failed. This is the bench as it stands, and the three crossings measure 48.5 to 51.5 deg with it.
 - A transient operating point (optran) from those starting values at ff: it also ended in the zero-current state.
-The margin itself fell from about 62 to about 49 deg with the larger amplifier, still above the 45 deg limit at every corner and crossing measured. The row stays on the pending list at ff.
+The margin itself fell from about 62 to about 49 deg with the larger amplifier, still above the 45 deg limit at every corner and crossing measured. Once the start-up's detectors ran on a trickle (see Start-up), the same deck gave no value at tt and held at ss and ff. benches/latches.inc now also starts the start-up's settle, trickle and brown-out nodes from their running levels, and the operating point holds at all three corners, 48.7, 51.7 and 49.0 deg at tt, ss and ff (signoff sim, extracted core).
 
 **The sign-off takes 32 minutes on the extracted core.** .ci/run on a clean clone of the commit that lists the crossing misses took 32.2 minutes on 8 cores with an empty HOME, against 17 to 26 minutes on the schematic core, so it misses the 30 minutes that CI should take. The extracted core carries about 1,500 coupling capacitors, most below 0.1 fF, and the 20 mismatch samples of tester_trim take most of the time. Neither a leaner extraction nor a shorter tester flow was tried yet.
 
@@ -155,7 +162,7 @@ We ran each block's shortest bench once, outside CI, at the crossings that the s
 | supply | vreg peak 1.95 V, return 6.74 us, 5.8 nA after vccd loss | 1.93 V, 7.56 us, 20.8 nA | 1.92 V, 5.64 us, 17.0 nA |
 | wake | 7.76 us, vreg peak 1.84 V | 10.22 us at 125 C, missed | not settled at -40 C, missed; 7.23 us at 125 C |
 
-Two misses are on the pending list. At ff, 3.0 V and -40 C the follower gives about 1.48 V, and vref crawls from 0.66 to 0.77 V through the first 30 us window before the start-up re-arms. First-window reruns of that case with the pre-regulator's former amplifier, with the former cut-off comparator, and without the isense clear (private copies of the deck) all stayed below 0.8 V within 40 us, and the last one died, so the low follower level at that crossing is the cause rather than the changes of this issue. The session before had measured 10.29 us there on the schematic. At ff, 3.6 V and 125 C with high resistors and capacitors one window of ten takes 10.22 us. The supply current of 44.5 uA at ff, 3.0 V and 125 C is not a row at that crossing (the specification holds it at tt).
+The startup row's idle figures count the start-up block's vddio port alone, as the bench did then, and the crossings were not run again after the detectors moved to a trickle. Two misses are on the pending list. At ff, 3.0 V and -40 C the follower gives about 1.48 V, and vref crawls from 0.66 to 0.77 V through the first 30 us window before the start-up re-arms. First-window reruns of that case with the pre-regulator's former amplifier, with the former cut-off comparator, and without the isense clear (private copies of the deck) all stayed below 0.8 V within 40 us, and the last one died, so the low follower level at that crossing is the cause rather than those changes. The session before had measured 10.29 us there on the schematic. At ff, 3.6 V and 125 C with high resistors and capacitors one window of ten takes 10.22 us. The supply current of 44.5 uA at ff, 3.0 V and 125 C is not a row at that crossing (the specification holds it at tt).
 
 ## Tester flow over 100 samples
 
