@@ -1,9 +1,16 @@
 # arlumo
 
 arlumo is a curvature-corrected 0.8 V bandgap reference hard macro on SKY130 for a processor. It
-runs from the 3.0 to 3.6 V I/O rail, drives up to 2 pF with no DC load, wakes from power-down in
-under 10 us and holds 30 ppm/C from -40 to 125 C after a trim at 27 C. A test mode brings its
-inner nodes to a test pin so that a production tester can choose the trim code.
+runs from the 3.0 to 3.6 V I/O rail, drives a 2 pF load with no DC current and wakes from
+power-down in under 10 us. It holds 30 ppm/C from -40 to 125 C with the best trim code at each
+corner. With the code that arlumo.trim chooses from 27 C readings, the 20 mismatch samples of the
+sign-off drift 5.13 to 51.3 ppm/C, and the present trim fails the specification's 60 ppm/C on
+some samples beyond those 20. A test mode brings its inner nodes to a test pin so that a
+production tester can choose the trim code.
+
+At 3.0 V and -40 C with fast transistors the macro can fail to start, and vreg can then rise
+above the 1.98 V rating of its thin-oxide devices. Those crossings are open in signoff/pending
+(crossing_ff_3v0_cold).
 
 A current-mode core makes a PTAT current and a CTAT current around a 1:8 pnp_05v5 array. A
 weak-inversion translinear squarer divides the squared PTAT current by the flat current, and the
@@ -36,11 +43,15 @@ leg.
 | pd | input | vccd | 1 powers the reference down |
 | code[3:0] | input | vccd | trim code, 1000 is the centre |
 | sel[2:0] | input | vccd | test-pin selection (table below) |
-| vref | output | analog | 0.8 V reference, at most 2 pF, no DC load |
+| vref | output | analog | 0.8 V reference, 2 pF load, no DC load |
 | atest | output | analog | buffered test node, high impedance when nothing is selected |
 
 Until the test-mode logic exists, the macro's netlist (netlist/arlumo.spice) takes the logic's
 outputs pd, code and sel as its ports.
+
+The phase margins of the core and pre-regulator loops are measured with 2 pF on vref. A lighter
+load lowers the margins of the pre-regulator loop and of the core's CTAT loop, so vref should
+carry its 2 pF.
 
 | sel | Node on atest |
 |---|---|
@@ -52,6 +63,13 @@ outputs pd, code and sel as its ports.
 | 101 | vref, buffer inputs swapped |
 | 110 | r1_top, top of R1 |
 | 111 | t1, string tap where the PTAT leg meets the lower leg |
+
+The 27 C readings must be taken with code 1000 applied, because arlumo.trim counts its code from
+1000. Readings taken with another code give a code off by as many steps, and each step moves the
+slope by 9.8 to 11.4 ppm/C (drift bench at tt in the sign-off run of the Results, extracted core).
+atest is read at least 20 us after each change of sel, once the mux and the buffer have settled.
+The tester flow in benches/tester_trim.py holds each selection 40 us and averages its last
+quarter.
 
 ## Results
 
